@@ -1,0 +1,54 @@
+loop gain of the rail-to-rail follower, tian probe between Z and ZS, six operating points
+.include $ROOT/spice/tia.spice
+.include $ROOT/benches/fixture_channel.spice
+.include $ROOT/benches/fixture_static.spice
+
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP ZS VCM X tia_open
+ipd VCM PDA dc 0
+* bench current into x sets the operating point
+ix 0 X dc 0
+
+vprobe ZS OUT dc 0 ac 0
+iprobe 0 ZS dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let level_vcm = v(VCM)
+let level_low = v(xdut.VLOW)
+let level_high = v(xdut.VHIGH)
+let level_top = v(VDD) - 0.2
+* -1 marks full scale, set by 25 uA of photocurrent
+set targets = ( 0.2 $&level_low $&level_vcm $&level_high -1 $&level_top )
+
+set point = 0
+foreach target $targets
+  alter ix dc = 0
+  alter ipd dc = 0
+  if $target < 0
+    alter ipd dc = 25u
+  else
+    * three newton steps on the x current against the 20 kohm gain resistor
+    set drive = 0
+    repeat 3
+      op
+      let next = $drive + ($target - v(X)) / 20e3
+      set drive = $&next
+      alter ix dc = $drive
+    end
+  end
+  op
+  echo "operating_point_$point = $&v(X)"
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 40 100 10g
+  wrdata follower_loop_voltage_{$point}.txt v(ZS) i(vprobe)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 40 100 10g
+  wrdata follower_loop_current_{$point}.txt v(ZS) i(vprobe)
+  let next_point = $point + 1
+  set point = $&next_point
+end
+.endc
+.end

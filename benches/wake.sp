@@ -1,0 +1,16 @@
+wake from power-down with 20 uA on, sequencer cosimulated, 8 hold cycles
+.include $ROOT/spice/tia.spice
+.include $ROOT/benches/fixture_channel.spice
+.param treq=506n tsleep=1
+.include $ROOT/benches/fixture_sequenced.spice
+
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 tia
+ipd VCM PDA dc 20u
+
+.save v(OUT) v(VCM) v(BOARD) v(EN_REQ) v(EN) v(HOLD) v(DRIVE) v(READY)
+.control
+set num_threads=1
+tran 2n 9u 0 2n
+wrdata wake.txt v(OUT) v(VCM) v(BOARD) v(EN_REQ) v(EN) v(HOLD) v(DRIVE) v(READY)
+.endc
+.end

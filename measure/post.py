@@ -1,0 +1,169 @@
+"""Figures of each bench, from the files that its deck wrote into the run folder.
+
+Run as `python3 -m measure.post BENCH` from the project's root; the sign-off tool names the
+run folder in SIGNOFF_DIR.
+"""
+
+import sys
+
+import numpy as np
+
+from measure import analysis
+from measure.wrdata import MeasureError, emit, read_columns, run_dir
+
+FIT_LOW = 0.5e-6
+FIT_HIGH = 25e-6
+
+
+def tz_dc(folder):
+    data = read_columns(folder / "tz_dc.txt", ["out", "vcm", "x", "in", "gain_current"])
+    current = data["scale"]
+
+    def slope(values):
+        return analysis.fit_slope(current, values, FIT_LOW, FIT_HIGH)
+
+    gain_resistance = slope(data["x"] - data["vcm"]) / slope(data["gain_current"])
+    error = analysis.slope_error_pct(current, data["out"], gain_resistance)
+    emit("slope_error_pct", abs(error))
+    emit("slope_error_signed_pct", error)
+    emit("gain_kohm", gain_resistance / 1e3)
+    emit("beta", slope(data["gain_current"]))
+    emit("alpha", slope(data["out"]) / slope(data["x"]))
+    emit("vcm_ohm", slope(data["vcm"]))
+    emit("in_offset_mv", 1e3 * float(data["in"][0] - data["vcm"][0]))
+
+
+def tz_ac(folder):
+    worst = None
+    for level in ("0.5u", "12.5u", "25u"):
+        data = read_columns(folder / f"tz_ac_{level}.txt", ["out"])
+        value = analysis.bandwidth(data["scale"], data["out"])
+        emit(f"bw_{level.replace('.', 'p')}_mhz", value / 1e6)
+        worst = value if worst is None else min(worst, value)
+    emit("bw_mhz", worst / 1e6)
+
+
+def worst_margin(folder, prefix, points):
+    worst = None
+    for point in points:
+        voltage_run = read_columns(folder / f"{prefix}_voltage_{point}.txt", ["sense", "probe"])
+        current_run = read_columns(folder / f"{prefix}_current_{point}.txt", ["sense", "probe"])
+        if not np.array_equal(voltage_run["scale"], current_run["scale"]):
+            raise MeasureError(f"{prefix} {point}: the two probe runs have different frequencies")
+        # ngspice counts a source's current from its + node, here the sensing node, through it
+        loop = analysis.tian_loop_gain(voltage_run["sense"], -voltage_run["probe"],
+                                       current_run["sense"], -current_run["probe"])
+        margin = analysis.phase_margin(voltage_run["scale"], loop)
+        emit(f"pm_{point}_deg".replace(".", "p"), margin)
+        worst = margin if worst is None else min(worst, margin)
+    emit("pm_deg", worst)
+
+
+def rgc_loop(folder):
+    worst_margin(folder, "rgc_loop", ("0", "0.5u", "25u"))
+
+
+def follower_loop(folder):
+    worst_margin(folder, "follower_loop", ("0", "1", "2", "3", "4", "5"))
+
+
+def vcm_loop(folder):
+    worst_margin(folder, "vcm_loop", ("0", "25u"))
+
+
+def supply_voltage():
+    import os
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def z_swing(folder):
+    data = read_columns(folder / "z_swing.txt", ["x", "z", "vcm", "vhigh", "vlow"])
+    low, high = analysis.alpha_range(data["x"], data["z"], float(np.median(data["vcm"])))
+    emit("low_v", low)
+    emit("high_headroom_v", supply_voltage() - high)
+    for name in ("vcm", "vhigh", "vlow"):
+        emit(f"{name}_shift_mv", 1e3 * float(np.ptp(data[name])))
+
+
+SEQUENCED = ["out", "vcm", "board", "en_req", "en", "hold", "drive", "ready"]
+
+
+def wake(folder):
+    data = read_columns(folder / "wake.txt", SEQUENCED)
+    time = data["scale"]
+    vdd = supply_voltage()
+    request = analysis.crossing_time(time, data["en_req"], vdd / 2)
+    enable = analysis.crossing_time(time, data["en"], vdd / 2, after=request - 10e-9)
+    release = analysis.crossing_time(time, data["hold"], vdd / 2, rising=False, after=enable)
+    ready = analysis.crossing_time(time, data["ready"], vdd / 2, after=enable)
+    settle, final, step = analysis.settle_time(time, data["out"], data["vcm"], request)
+    emit("settle_us", settle * 1e6)
+    emit("enable_latency_ns", (enable - request) * 1e9)
+    emit("release_us", (release - request) * 1e6)
+    emit("ready_us", (ready - request) * 1e6)
+    out_at_ready = analysis.value_at(time, data["out"], ready)
+    emit("ready_error_pct", 100.0 * abs(out_at_ready - final) / abs(step))
+    vcm_final = analysis.window_mean(time, data["vcm"], time[-1] - 1e-6, time[-1])
+    emit("vcm_error_mv", 1e3 * abs(analysis.value_at(time, data["vcm"], release + 0.5e-6) - vcm_final))
+    held = (time >= request) & (time <= release)
+    emit("hold_offset_mv", 1e3 * float(np.max(np.abs(data["out"][held] - data["board"][held]))))
+
+
+def supply(folder):
+    data = read_columns(folder / "supply.txt", ["supply_current", "out", "board"])
+    time = data["scale"]
+    drawn = -data["supply_current"]
+    load = np.maximum((data["out"] - data["board"]) / 10e3, 0.0)
+    emit("powerdown_na", 1e9 * analysis.window_mean(time, drawn, 1.5e-6, 2.5e-6))
+    emit("active_ua", 1e6 * analysis.window_mean(time, drawn - load, 6.5e-6, 7.5e-6))
+
+
+def pulse(folder):
+    names = ["out", "vcm", "x", "gain_current", "hold", "ready", "en_req"]
+    data = read_columns(folder / "pulse.txt", names)
+    time = data["scale"]
+    vdd = supply_voltage()
+    ready = analysis.crossing_time(time, data["ready"], vdd / 2)
+    if ready > 2.6e-6:
+        raise MeasureError(f"ready rose at {ready * 1e6:.2f} us, after the dark sample began")
+
+    def sample(name, low, high):
+        return analysis.window_mean(time, data[name], low, high)
+
+    dark = {name: sample(name, 2.6e-6, 3.0e-6) for name in ("out", "x", "vcm", "gain_current")}
+    light = {name: sample(name, 4.5e-6, 5.0e-6) for name in ("out", "x", "vcm", "gain_current")}
+    current_step = light["gain_current"] - dark["gain_current"]
+    if current_step <= 0:
+        raise MeasureError("no current step in the gain resistor")
+    gain_resistance = ((light["x"] - light["vcm"]) - (dark["x"] - dark["vcm"])) / current_step
+    step = light["out"] - dark["out"]
+    error = 100.0 * (step / (20e-6 * gain_resistance) - 1.0)
+    emit("gain_error_pct", abs(error))
+    emit("gain_error_signed_pct", error)
+    emit("step_v", step)
+    release = analysis.crossing_time(time, data["hold"], vdd / 2, rising=False)
+    emit("vcm_error_mv", 1e3 * abs(analysis.value_at(time, data["vcm"], release + 0.5e-6) - dark["vcm"]))
+    sleep = analysis.crossing_time(time, data["en_req"], vdd / 2, rising=False)
+    emit("sleep_out_mv", 1e3 * abs(analysis.value_at(time, data["out"], time[-1]) - vdd / 2))
+    if sleep > time[-1]:
+        raise MeasureError("the run ends before sleep")
+
+
+BENCHES = {"tz_dc": tz_dc, "tz_ac": tz_ac, "rgc_loop": rgc_loop, "follower_loop": follower_loop,
+           "vcm_loop": vcm_loop, "z_swing": z_swing, "wake": wake, "supply": supply, "pulse": pulse}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m measure.post {{{'|'.join(BENCHES)}}}")
+    try:
+        BENCHES[argv[1]](run_dir())
+    except MeasureError as error:
+        sys.exit(f"{argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

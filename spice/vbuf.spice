@@ -1,0 +1,99 @@
+.subckt vbuf VDD VSS X Z ZS VHIGH VLOW DRIVE DRIVEB NB NC PB PC
+
+* nmos input pair in isolated p-well
+* The p-well is tied to the common source so that the pair keeps its threshold up to full scale.
+XMH1 tr X ns ns sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 2.5 uA, x load under 40 fF with ML1
+XMH2 tl ZS ns ns sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches MH1
+Xtail_n ns ntail VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two nb units, 5 uA
+
+* pmos input pair and handover switch
+* Minimum length is deliberate: pfet_01v8 at l=0.15 needs about 0.3 V less Vsg than at l=0.5, which lets
+* this pair reach 0.95 V at ss_cold. Its tail is off in power-down, so the short channel adds no leakage.
+XML1 br X ps ps sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold, own n-well on ps
+XML2 bl ZS ps ps sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches ML1
+Xhandover VSS vref ps ps sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 4x pair width pulls the handover 40 mV below vref
+Xtail_p ps ptail VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half pb unit, 1.25 uA
+
+* handover reference
+* vref is an nmos Vgs at the pair's current density plus 75 mV, so it tracks the lowest x at which MH1 and MH2 work.
+Xref_source vref PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half pb unit, 1.25 uA
+Xref_diode vref vref rs rs sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of MH1 in its own p-well
+Xref_resistor rs VSS VSS sky130_fd_pr__res_high_po_0p35 l=55 $ 60 kohm, tail headroom of the pair
+
+* tail gating
+Xtail_n_pass NB DRIVE ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate node only
+Xtail_n_off ntail DRIVEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate node only
+Xtail_p_pass PB DRIVE ptail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos pass, pb sits near 0.4 V at ss_cold
+Xtail_p_off ptail DRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate node only, l for leakage
+
+* summing mirror, top
+Xmirror_left tl ml VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7.5 uA, short l keeps ml near 0.5 V at ss_cold
+Xmirror_right tr ml VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches mirror_left
+Xcascode_tl ml PC tl VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pc unit density at 7.5 uA
+Xcascode_tr gp PC tr VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pc unit density at 7.5 uA
+
+* summing sinks, bottom
+Xsink_left bl NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two nb units, 5 uA
+Xsink_right br NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two nb units, 5 uA
+Xcascode_bl ml NC bl VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nc unit density
+Xcascode_br gn NC br VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nc unit density
+
+* floating class-ab control
+Xfloat_p gn vbp gp gp sky130_fd_pr__pfet_01v8 w=100 l=0.18 ad=29 as=29 pd=200.58 ps=200.58 $ low density for headroom, l=0.18 for leakage
+Xfloat_n gp vbn gn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA at quiescence
+
+* class-ab bias stacks
+* The pmos stack has about 0.1 V left for its sink at ss_cold, so it runs at half a unit.
+Xreplica_mh7 pr pr VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:12 to MH7
+Xreplica_float_p vbp vbp pr pr sky130_fd_pr__pfet_01v8 w=50 l=0.18 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ float_p density at 1.25 uA
+Xreplica_sink vbp NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half nb unit, 1.25 uA
+Xreplica_source vbn PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half pb unit, 1.25 uA
+Xreplica_float_n vbn vbn nr VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ float_n density at 1.25 uA
+Xreplica_ml7 nr nr VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:9.6 to ML7
+
+* output pair
+XMH7_switch sh DRIVEB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 6 mV drop at 70 uA, l=0.2 for leakage
+XMH7 Z gp sh VDD sky130_fd_pr__pfet_01v8 w=240 l=0.18 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 16 uA quiescent, 61 uA at 0.2 V from vdd
+XML7 Z gn sl VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 16 uA quiescent, 61 uA at 0.2 V from vss
+XML7_switch sl DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 ohm in series with ML7
+
+* gate precharge while idle
+* With DRIVE low the output gates rest on their replicas, so both output devices restart at the quiescent current.
+Xprecharge_gp_n gp DRIVEB pr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate node only
+Xprecharge_gp_p gp DRIVE pr VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate node only, l for leakage
+Xprecharge_gn gn DRIVEB nr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate node only
+
+* miller compensation
+* The series resistors move the miller zero into the left half-plane near 15 MHz, which adds more than 10 degrees
+* of margin at mid-rail, where the output stage has its lowest gm.
+XC1 gp miller_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.53 pF, unity gain near 5 MHz with MH1
+XC2 gn miller_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches C1
+Xzero_p miller_p Z VSS sky130_fd_pr__res_high_po_0p35 l=20 $ 22 kohm
+Xzero_n miller_n Z VSS sky130_fd_pr__res_high_po_0p35 l=20 $ 22 kohm
+
+* wire loads
+cw_x X VSS 20f
+cw_z Z VSS 20f
+cw_zs ZS VSS 20f
+cw_ns ns VSS 20f
+cw_ps ps VSS 20f
+cw_rs rs VSS 20f
+cw_tl tl VSS 5f
+cw_tr tr VSS 5f
+cw_bl bl VSS 5f
+cw_br br VSS 5f
+cw_ml ml VSS 5f
+cw_gp gp VSS 5f
+cw_gn gn VSS 5f
+cw_vref vref VSS 5f
+cw_ntail ntail VSS 5f
+cw_ptail ptail VSS 5f
+cw_pr pr VSS 5f
+cw_nr nr VSS 5f
+cw_vbp vbp VSS 5f
+cw_vbn vbn VSS 5f
+cw_sh sh VSS 5f
+cw_sl sl VSS 5f
+cw_miller_p miller_p VSS 5f
+cw_miller_n miller_n VSS 5f
+.ends vbuf

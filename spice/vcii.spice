@@ -1,0 +1,15 @@
+.include cbuf.spice
+.include vbuf.spice
+
+.subckt vcii VDD VSS Y X Z ZS RGO RGI VCM VHIGH VLOW DRIVE DRIVEB NB NC PB PC EN
+
+* current buffer, y to x
+xcurrent VDD VSS Y X VCM RGO RGI NB NC PB PC EN cbuf
+
+* follower, x to z
+xfollower VDD VSS X Z ZS VHIGH VLOW DRIVE DRIVEB NB NC PB PC vbuf
+
+* wiring between the halves
+cw_x X VSS 20f
+cw_z Z VSS 20f
+.ends vcii

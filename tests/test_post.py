@@ -1,0 +1,176 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import analysis, post
+from measure.wrdata import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def expected_tian_case(frequency):
+    s = 2j * np.pi * frequency
+    amplifier = 1000.0 / (1 + s * 1e3 * 15.9155e-9)
+    drive_gain = 1.0 / (1 + s * 1e3 * 2e-12)
+    drive_impedance = 1e3 * drive_gain
+    sense_impedance = 1.0 / (1.0 / 1e6 + s * 1e-12)
+    return amplifier * drive_gain * sense_impedance / (sense_impedance + drive_impedance)
+
+
+def test_tian_probe_deck_gives_known_margin(tmp_path, capsys):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    shutil.copy(CASES / "tian_loop.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "tian_loop.sp"], cwd=tmp_path, check=True, capture_output=True)
+    post.worst_margin(tmp_path, "case", ["0"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    frequency = np.logspace(2, 10, 321)
+    expected = analysis.phase_margin(frequency, expected_tian_case(frequency))
+    assert float(printed["pm_deg"]) == pytest.approx(expected, abs=0.5)
+    assert 20 < expected < 80
+
+
+def write_probe_files(folder, prefix, point, loop_quantities, frequency):
+    sense_voltage, probe_current, node_voltage, node_current = loop_quantities
+    for run, voltage, current in (("voltage", sense_voltage, -probe_current),
+                                  ("current", node_voltage, -node_current)):
+        rows = np.column_stack([frequency, voltage.real, voltage.imag,
+                                frequency, current.real, current.imag])
+        np.savetxt(folder / f"{prefix}_{run}_{point}.txt", rows)
+
+
+def synthetic_loop(frequency, second_pole):
+    s = 1j * frequency
+    amplifier = 1e4 / ((1 + s / 1e3) * (1 + s / second_pole))
+    drive, sense = 10.0, 1e9
+    a = amplifier
+    sense_voltage = 1.0 / (1.0 + a + drive / sense)
+    node_voltage = 1.0 / (1.0 / sense + (1.0 + a) / drive)
+    return sense_voltage, sense_voltage / sense, node_voltage, -(1.0 + a) * node_voltage / drive
+
+
+@pytest.mark.parametrize("order", [(3e7, 1e7), (1e7, 3e7)])
+def test_worst_margin_picks_the_lower_in_either_order(tmp_path, capsys, order):
+    frequency = np.logspace(1, 10, 901)
+    for point, pole in zip(("a", "b"), order):
+        write_probe_files(tmp_path, "loop", point, synthetic_loop(frequency, pole), frequency)
+    post.worst_margin(tmp_path, "loop", ["a", "b"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    low = analysis.phase_margin(frequency, 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e7)))
+    assert float(printed["pm_deg"]) == pytest.approx(low, abs=0.2)
+    assert float(printed["pm_deg"]) < min(float(printed["pm_a_deg"]), float(printed["pm_b_deg"])) + 1e-6
+
+
+def test_worst_margin_fails_on_missing_run(tmp_path):
+    frequency = np.logspace(1, 10, 91)
+    write_probe_files(tmp_path, "loop", "a", synthetic_loop(frequency, 1e7), frequency)
+    (tmp_path / "loop_current_a.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.worst_margin(tmp_path, "loop", ["a"])
+
+
+def write_columns(path, scale, *columns):
+    rows = []
+    for column in columns:
+        rows += [scale, column]
+    np.savetxt(path, np.column_stack(rows))
+
+
+def test_tz_dc_divides_by_its_own_gain_resistor(tmp_path, capsys):
+    current = np.arange(0, 30.01e-6, 0.25e-6)
+    for resistance in (20e3, 20.6e3):
+        vcm = np.full_like(current, 0.9)
+        x = vcm + resistance * 0.99 * current
+        out = x - 0.002
+        write_columns(tmp_path / "tz_dc.txt", current, out, vcm, x, vcm, 0.99 * current)
+        post.tz_dc(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    errors = [float(line.split(" = ")[1]) for line in lines if line.startswith("slope_error_pct")]
+    assert errors[0] == pytest.approx(1.0, abs=1e-6)
+    assert abs(errors[1] - errors[0]) < 0.1
+
+
+def test_tz_dc_catches_a_doubled_gain(tmp_path, capsys):
+    current = np.arange(0, 30.01e-6, 0.25e-6)
+    vcm = np.full_like(current, 0.9)
+    x = vcm + 20e3 * current
+    write_columns(tmp_path / "tz_dc.txt", current, vcm + 40e3 * current, vcm, x, vcm, current)
+    post.tz_dc(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["slope_error_pct"]) == pytest.approx(100.0, rel=1e-6)
+    assert float(printed["alpha"]) == pytest.approx(2.0, rel=1e-6)
+
+
+def sequenced_run(time, out_tau=100e-9, ready_at=2.4e-6, vdd=1.8):
+    request = np.where(time > 0.506e-6, vdd, 0.0)
+    enable = np.where(time > 0.628e-6, vdd, 0.0)
+    hold = np.where(time > 1.628e-6, 0.0, vdd)
+    drive = np.where(time > 1.253e-6, vdd, 0.0)
+    ready = np.where(time > ready_at, vdd, 0.0)
+    vcm = np.full_like(time, vdd / 2)
+    board = np.full_like(time, vdd / 2)
+    out = np.full_like(time, vdd / 2)
+    after = time > 1.628e-6
+    out[after] += 0.4 * (1 - np.exp(-(time[after] - 1.628e-6) / out_tau))
+    return [out, vcm, board, request, enable, hold, drive, ready]
+
+
+def test_wake_settle_and_ready(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 9e-6, 9001)
+    write_columns(tmp_path / "wake.txt", time, *sequenced_run(time))
+    post.wake(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_us"]) == pytest.approx(1.628 - 0.506 + 0.1 * np.log(100), abs=0.003)
+    assert float(printed["enable_latency_ns"]) == pytest.approx(122, abs=1.5)
+    assert float(printed["ready_error_pct"]) < 0.1
+    assert float(printed["hold_offset_mv"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wake_flags_early_ready(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 9e-6, 9001)
+    write_columns(tmp_path / "wake.txt", time, *sequenced_run(time, ready_at=1.7e-6))
+    post.wake(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ready_error_pct"]) > 40
+
+
+def test_z_swing_reports_both_rails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    x = np.linspace(0, 1.62, 811)
+    z = np.clip(x, 0.12, 1.47)
+    flat = np.full_like(x, 0.81)
+    write_columns(tmp_path / "z_swing.txt", x, x, z, flat, flat + 0.27, flat - 0.31)
+    post.z_swing(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["low_v"]) == pytest.approx(0.12, abs=0.003)
+    assert float(printed["high_headroom_v"]) == pytest.approx(0.15, abs=0.003)
+
+
+def test_post_without_supply_voltage_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    x = np.linspace(0, 1.62, 81)
+    write_columns(tmp_path / "z_swing.txt", x, x, x, x, x, x)
+    with pytest.raises(MeasureError):
+        post.z_swing(tmp_path)
+
+
+def test_supply_subtracts_load_current(tmp_path, capsys):
+    time = np.linspace(0, 7.5e-6, 7501)
+    drawn = np.where(time < 2.506e-6, 50e-9, 110e-6 + 61e-6)
+    out = np.where(time < 2.506e-6, 0.9, 1.51)
+    board = np.full_like(time, 0.9)
+    write_columns(tmp_path / "supply.txt", time, -drawn, out, board)
+    post.supply(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["powerdown_na"]) == pytest.approx(50.0, rel=1e-6)
+    assert float(printed["active_ua"]) == pytest.approx(110.0, rel=1e-3)
+
+
+def test_post_command_rejects_unknown_bench():
+    with pytest.raises(SystemExit):
+        post.main(["post", "no_such_bench"])
