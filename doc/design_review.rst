@@ -46,8 +46,9 @@ Findings on the plan
        large VCM capacitor leaves a dip when HOLD opens.
      - blocking
      - The VCM driver, with no large capacitor on VCM.
-     - tz_ac at every corner, and ``make review-r4`` (tz_ac at ss_hot and ss_cold with 1 pF more on X).
-       wake and pulse print ``vcm_error_mv`` 0.5 us after HOLD falls.
+     - tz_ac at every corner, and ``make review-r4`` (tz_ac at ss_hot and ss_cold with 1 pF more on X:
+       4.13 and 5.40 MHz on the schematic). wake and pulse print ``vcm_error_mv`` 0.5 us after HOLD
+       falls.
    * - R5
      - z_swing on the whole channel drives VCM and the ladder taps along with X.
      - serious
@@ -70,7 +71,8 @@ Findings on the plan
      - EN_REQ rises 5 ns after an edge, RESET_N is low for 0.2 us, and the bridges' high level is the
        corner's vdd.
      - wake prints ``enable_latency_ns`` (about 121 ns), and ``make review-r8`` runs the phase 5 ns
-       before the edge.
+       before the edge (settles 1.39 us at tt and 1.33 us at ss_cold on the schematic, against 1.51
+       and 1.45 us for the bench's own phase).
    * - R9
      - The 110 uA budget left out branches.
      - serious
@@ -144,17 +146,18 @@ Findings of the first cut
        drive of the pull-down either turns the loop's feedback positive or caps the current.
      - blocking
      - The error pair drives the common-gate device alone. The pull-down takes its gate from a copy
-       of the common-gate device's current through a translinear class-AB loop, in anti-phase: at tt
-       both carry 9.3 uA dark, and at 25 uA of input the pull-down carries 27.8 uA and the
-       common-gate device 2.8 uA.
-     - block runs of cbuf at four corners, and rgc_loop and tz_dc on the channel.
+       of the common-gate device's current through a translinear class-AB loop, in anti-phase. In the
+       cbuf_op bench on the channel's schematic at tt both carry 9.8 uA dark, and at 25 uA of input
+       the pull-down carries 28.2 uA and the common-gate device 3.2 uA.
+     - cbuf_op (``common_gate_ua``, ``pull_down_ua``), rgc_loop and tz_dc on the channel.
    * - F2
-     - VLOW at 0.31 VDD is 0.50 V at 1.62 V, below the lowest X at which any NMOS pair works at
-       ss_cold (0.615 V). An input handover at VLOW cannot lie inside the overlap there.
+     - VLOW at 0.31 VDD is 0.50 V at 1.62 V, below the lowest X at which an NMOS pair in an isolated
+       p-well keeps half its tail current at ss_cold (about 0.6 V in block runs of the follower's
+       schematic). An input handover at VLOW cannot lie inside the overlap there.
      - serious
      - The handover of the follower's input pairs sits at a reference that tracks the NMOS pair's
-       gate-source voltage (0.62 V at ss_cold, 0.44 V at ff_hot), and the class-AB output hands the
-       load to MH7 or ML7 alone away from mid-rail. The follower does not use VHIGH and VLOW.
+       gate-source voltage, and the class-AB output hands the load to MH7 or ML7 alone away from
+       mid-rail. The follower does not use VHIGH and VLOW, and the pending list carries this.
      - block runs of vbuf at four corners, and z_swing and follower_loop on the channel.
    * - F3
      - A follower cannot hold the mirror input's drain at VCM + 0.3 V with a PMOS gate near 0.4 V at

@@ -146,10 +146,9 @@ def pulse(folder):
     emit("step_v", step)
     release = analysis.crossing_time(time, data["hold"], vdd / 2, rising=False)
     emit("vcm_error_mv", 1e3 * abs(analysis.value_at(time, data["vcm"], release + 0.5e-6) - dark["vcm"]))
-    sleep = analysis.crossing_time(time, data["en_req"], vdd / 2, rising=False)
+    # the sleep request must fall inside the run, so that the last point shows OUT left to the load
+    analysis.crossing_time(time, data["en_req"], vdd / 2, rising=False)
     emit("sleep_out_mv", 1e3 * abs(analysis.value_at(time, data["out"], time[-1]) - vdd / 2))
-    if sleep > time[-1]:
-        raise MeasureError("the run ends before sleep")
 
 
 BENCHES = {"tz_dc": tz_dc, "tz_ac": tz_ac, "rgc_loop": rgc_loop, "follower_loop": follower_loop,

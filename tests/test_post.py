@@ -174,3 +174,57 @@ def test_supply_subtracts_load_current(tmp_path, capsys):
 def test_post_command_rejects_unknown_bench():
     with pytest.raises(SystemExit):
         post.main(["post", "no_such_bench"])
+
+
+def pulse_run(time, gain_resistance=20e3, transfer=0.97, vdd=1.8, ready_at=2.4e-6):
+    vcm = np.full_like(time, vdd / 2)
+    light = (time >= 3.0e-6) & (time < 5.0e-6)
+    gain_current = np.where(light, 20e-6, 0.0) + 1e-8
+    x = vcm + gain_resistance * gain_current
+    out = vcm + transfer * gain_resistance * np.where(light, 20e-6, 0.0) + 0.003
+    hold = np.where((time > 0.6e-6) & (time < 1.6e-6), vdd, 0.0)
+    hold[time <= 0.6e-6] = vdd
+    ready = np.where((time > ready_at) & (time < 5.6e-6), vdd, 0.0)
+    request = np.where((time > 0.5e-6) & (time < 5.5e-6), vdd, 0.0)
+    return [out, vcm, x, gain_current, hold, ready, request]
+
+
+def test_pulse_gain_error_both_signs(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 6.5e-6, 6501)
+    for transfer in (0.97, 1.02):
+        write_columns(tmp_path / "pulse.txt", time, *pulse_run(time, transfer=transfer))
+        post.pulse(tmp_path)
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("gain_error_signed_pct")]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(-3.0, abs=1e-3)
+    assert float(lines[1].split(" = ")[1]) == pytest.approx(2.0, abs=1e-3)
+
+
+def test_pulse_follows_its_own_gain_resistor(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 6.5e-6, 6501)
+    write_columns(tmp_path / "pulse.txt", time, *pulse_run(time, gain_resistance=23.5e3, transfer=1.0))
+    post.pulse(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_error_pct"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed["step_v"]) == pytest.approx(0.47, rel=1e-3)
+
+
+def test_pulse_refuses_a_late_ready(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 6.5e-6, 6501)
+    write_columns(tmp_path / "pulse.txt", time, *pulse_run(time, ready_at=2.8e-6))
+    with pytest.raises(MeasureError):
+        post.pulse(tmp_path)
+
+
+@pytest.mark.parametrize("poles", [(2e6, 5e6, 8e6), (8e6, 5e6, 2e6)])
+def test_tz_ac_reports_the_lowest_bandwidth(tmp_path, capsys, poles):
+    frequency = np.logspace(3, 9, 241)
+    for level, pole in zip(("0.5u", "12.5u", "25u"), poles):
+        response = 20e3 / (1 + 1j * frequency / pole)
+        np.savetxt(tmp_path / f"tz_ac_{level}.txt",
+                   np.column_stack([frequency, response.real, response.imag]))
+    post.tz_ac(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["bw_mhz"]) == pytest.approx(2.0, rel=0.01)

@@ -19,7 +19,36 @@ a pin-set count of 8 MHz clock cycles.
         EN, HOLD, DRIVE <- wake_seq (SystemVerilog, 8 MHz CLK, HOLD_CYCLES pins) -> READY
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one run of `signoff run signoff/wake.toml` on the schematics: every
+analog block as transistors, with junction areas and estimated wire loads, the sequencer cosimulated
+in Icarus, and no layout yet. The run ended SIGNOFF OPEN, with every open item in `signoff/pending`.
+Each row is in the unit of its limit. The swing rows run at 1.62 V at each process corner, and the
+mismatch row runs 20 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| tz_slope | ≤ 5 % | 0.182 | 1.2 | 1.78 | 0.69 |
+| tz_slope_mismatch | ≤ 5 % | worst of 20: 2.86 | | | |
+| z_swing_low | ≤ 0.2 V | 0.0106 | 0.0086 | 0.0126 | 0.0166 |
+| z_swing_high | ≤ 0.2 V | 0.0106 | 0.0104 | 0.0108 | 0.00913 |
+| tz_bandwidth | ≥ 2 MHz | 6.26 | 6.32 | 4.6 | 5.64 |
+| rgc_phase_margin | ≥ 45° | 62.4 | 64.6 | 63.6 | 59 |
+| follower_phase_margin | ≥ 45° | 53.6 | 52.4 | 60.5 | 58.7 |
+| vcm_phase_margin | ≥ 45° | 55.3 | 63.8 | 72.2 | 52.7 |
+| wake_time | ≤ 2 µs | 1.51 | 1.45 | 1.53 | 1.52 |
+| supply_active | ≤ 150 µA | 125 |  |  |  |
+| supply_powerdown | ≤ 200 nA |  |  |  | 7.31 |
+| function_typical | ≤ 5 % | 0.0591 |  |  |  |
+| function_corners | ≤ 5 % | 0.0591 | 0.759 | 0.832 | 0.649 |
+| noise | ≤ 6 nA (stretch) | 12.6 |  |  |  |
+| hold_offset | ≤ 50 mV | 7.75 | 21.5 | 9.53 | 16.6 |
+| ready_settled | ≤ 1 % | 0.00679 | 0.00201 | 0.0022 | 0.00606 |
+| cbuf_headroom | ≥ 0 V |  | 0.0882 | 0.0338 |  |
+
+Not measured yet: the model's bandwidth and THD rows, the sequencer's bench, reset test and flow
+rows. The noise row is a stretch row and is missed. The pending list gives the reason for each.
 
 ## Ports of the channel
 
