@@ -1,12 +1,22 @@
 # every target builds from the sources in this tree; results go to build/
 
 SIGNOFF ?= signoff
-PYTHON ?= python3
 CONFIG := signoff/wake.toml
+VENV := build/venv
 
-.PHONY: all rtl test signoff pulse review-r1 review-r4 review-r8 crossings clean
+# the post scripts that signoff runs find this python first
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-all: rtl
+.PHONY: all rtl setup test signoff pulse review-r1 review-r4 review-r8 clean
+
+all: setup rtl
+
+setup: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy pytest
+	touch $@
 
 rtl: build/wake_seq.vvp
 
@@ -14,18 +24,18 @@ build/wake_seq.vvp: rtl/wake_seq.sv tb/wake_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ tb/wake_seq_cosim.sv rtl/wake_seq.sv
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: setup
+	$(VENV)/bin/python -m pytest -q tests
 
 # the main job: the duty-cycled pulse through the whole channel at the typical corner
 pulse: all
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt
 
 signoff: all
-	set -e; for config in signoff/*.toml; do \
+	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config; \
-	done
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # design review R1: current buffer operating point at the slow corners
 review-r1: all

@@ -125,7 +125,8 @@ Second reading
        switch.
      - serious
      - The hold switch is an nfet in an isolated p-well with its body on VCM.
-     - the same row hold_offset, at every corner with 20 uA of input.
+     - the same row hold_offset, at every corner with 20 uA of input. The wake bench at ss_cold on
+       a copy without the switch read 468 mV there, while its settling time improved to 1.13 us.
 
 Findings of the first cut
 -------------------------

@@ -15,28 +15,28 @@ XM3 drain3 RGI Y Y sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=
 * pull-down at y
 XM4C Y NC drain4 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode, M4 drain near 0.2 V at full scale
 XM4_1 drain4 gate4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four units, weak inversion at 9 uA, area for 4:1 matching
-XM4_2 drain4 gate4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM4_3 drain4 gate4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM4_4 drain4 gate4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4_2 drain4 gate4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xm4_1
+XM4_3 drain4 gate4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xm4_1
+XM4_4 drain4 gate4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xm4_1
 * Y is coupled to gate4 so that M4 answers fast edges directly. The copy path below is slow at full scale.
 XCF Y gate4 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, inner loop margin 46 degrees at full scale
 
 * low-voltage input for the m3 path
 XMP3A drain3 gate3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate keeps the gate3 pole high
-XMP3B drain3 gate3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3B drain3 gate3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmp3a
 XM8A VDD drain3 gate3 gate3 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ isolated follower, drain3 at 1.07 to 1.66 V
 XMI3A gate3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one NB unit
 
 * copy of the m3 current
 XMP3C_1 copy3 gate3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with MP3A and MP3B
-XMP3C_2 copy3 gate3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3C_2 copy3 gate3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmp3c_1
 XMN3 copy3 copy3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for matching to MN3F
 XMN3F gate4 copy3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks the M3 copy through M5
 
 * class-ab reference
 XMPQ stack2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one PB unit
 XMQ1 stack1 stack1 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ with MQ2 sets I3 x I4 near (9 uA)^2
-XMQ2 stack2 stack2 stack1 VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMQ2 stack2 stack2 stack1 VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matched to xmq1
 * M5 closes the loop MQ1, MQ2 against M5, M4. Its drain is X, so the M3 copy is also the sink at X.
 XM5 X stack2 gate4 VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ sets the dark current, 9.3 uA at tt
 
@@ -47,9 +47,9 @@ XM4RC input6 NC replica VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40
 * low-voltage mirror into x
 XM6 input6 gate6 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of M7
 XM7_1 X gate6 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units, still saturated at X = 1.37 V with VDD = 1.62 V (48 mV margin)
-XM7_2 X gate6 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM7_3 X gate6 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM7_4 X gate6 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM7_2 X gate6 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xm7_1
+XM7_3 X gate6 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xm7_1
+XM7_4 X gate6 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xm7_1
 XM8 VDD input6 gate6 gate6 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ isolated follower, input6 0.3 to 0.4 V below VDD
 XMI3 gate6 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ib3, two NB units for the gate6 pole
 * input6 is the dominant pole of the M6, M8 loop. Without it the loop rings with the M7 gates.

@@ -16,16 +16,16 @@ xmid VDD VSS MID VCM VCMS NB NC PB PC vcm
 * conveyor core
 xcore VDD VSS IN X OUT ZS RGO RGI VCM VHIGH VLOW DRIVE_I DRIVEB NB NC PB PC EN_I vcii
 
-* gain resistor, 85.6 um of 1.41 um res_high_po (20 kohm at tt); wide and long for matching
+* gain resistor, 85.6 um of 1.41 um res_high_po for 20 kohm at tt, wide and long for matching
 xgain X VCM VSS sky130_fd_pr__res_high_po_1p41 l=85.6
 
-* hold switch; isolated p-well tied to VCM so that it conducts at 0.81 V with a 1.62 V gate
+* hold switch in an isolated p-well tied to VCM, so that it conducts 0.81 V with a 1.62 V gate
 xhold X HOLD_I VCM VCM sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 cw_hold_well VCM VSS 20f
 
 * power-down clamps, on while EN is low
-xclamp_in IN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclamp_vcm VCM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclamp_in IN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries up to 25 uA of ambient photocurrent
+xclamp_vcm VCM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider than the in clamp, it also discharges the driver output
 
 * wiring
 cw_in IN VSS 50f
@@ -45,5 +45,5 @@ xopen IN VCM OUT IREF EN HOLD DRIVE VDD VSS LOOP LOOP OUT VCM X tia_open
 .subckt logic_inverter Y A VDD VSS
 * 0.5 um channels: a minimum-length pfet leaks about 0.1 uA at ff_hot, half the power-down limit for three of them
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for similar edges
 .ends logic_inverter

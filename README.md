@@ -76,13 +76,15 @@ has settled:
 ## Tools
 
 The project needs ngspice 45 with XSPICE d_cosim and its Icarus Verilog bridge (ivlng), Icarus
-Verilog, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only a
+Verilog, GNU make, Python 3 (numpy, scipy and pytest are installed into build/venv by `make setup`),
+and `signoff`, the project's sign-off command. Only a
 run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing
 item listed in `signoff/pending`, each with its reason.
 
 ## Use
 
-Set-up and the main job, the duty-cycled pulse through the whole channel at the typical corner:
+Each of these two commands does its own set-up. The main job, the duty-cycled pulse through the
+whole channel at the typical corner:
 
     make pulse
 
