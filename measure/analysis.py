@@ -56,6 +56,35 @@ def bandwidth(frequency, response):
     return 10 ** (f0 + (target - m0) * (f1 - f0) / (m1 - m0))
 
 
+def peaking_db(frequency, response):
+    """Largest rise of |response| above its value at the lowest frequency, in dB (zero if none)."""
+    frequency, response = _checked(np.asarray(frequency, float), np.asarray(response))
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies do not rise")
+    magnitude = np.abs(response)
+    if magnitude[0] <= 0:
+        raise MeasureError("zero response at the lowest frequency")
+    return max(0.0, 20.0 * np.log10(magnitude.max() / magnitude[0]))
+
+
+def overshoot_pct(time, value, start, stop, before, after):
+    """Overshoot of a step that starts at `start`, in percent of the step.
+
+    `before` and `after` are the settled levels either side of the step; the peak is read
+    between start and stop on the side that the step moves towards. A step that never passes
+    `after` gives zero.
+    """
+    time, value = _checked(np.asarray(time, float), np.asarray(value, float))
+    step = after - before
+    if step == 0:
+        raise MeasureError("no step between the two levels")
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+    beyond = (value[window] - after) / step
+    return 100.0 * max(0.0, float(beyond.max()))
+
+
 def tian_loop_gain(v_sense_voltage_run, i_probe_voltage_run, v_node_current_run, i_probe_current_run):
     """Loop gain from the two runs of a Tian probe.
 

@@ -34,13 +34,18 @@ def tz_dc(folder):
 
 
 def tz_ac(folder):
-    worst = None
+    worst, highest = None, None
     for level in ("0.5u", "12.5u", "25u"):
         data = read_columns(folder / f"tz_ac_{level}.txt", ["out"])
         value = analysis.bandwidth(data["scale"], data["out"])
-        emit(f"bw_{level.replace('.', 'p')}_mhz", value / 1e6)
+        peak = analysis.peaking_db(data["scale"], data["out"])
+        label = level.replace('.', 'p')
+        emit(f"bw_{label}_mhz", value / 1e6)
+        emit(f"peaking_{label}_db", peak)
         worst = value if worst is None else min(worst, value)
+        highest = peak if highest is None else max(highest, peak)
     emit("bw_mhz", worst / 1e6)
+    emit("peaking_db", highest)
 
 
 def worst_margin(folder, prefix, points):
@@ -140,6 +145,7 @@ def pulse(folder):
         raise MeasureError("no current step in the gain resistor")
     gain_resistance = ((light["x"] - light["vcm"]) - (dark["x"] - dark["vcm"])) / current_step
     step = light["out"] - dark["out"]
+    emit("overshoot_pct", analysis.overshoot_pct(time, data["out"], 3.0e-6, 4.5e-6, dark["out"], light["out"]))
     error = 100.0 * (step / (20e-6 * gain_resistance) - 1.0)
     emit("gain_error_pct", abs(error))
     emit("gain_error_signed_pct", error)

@@ -232,3 +232,26 @@ def test_phase_margin_negative_beyond_180_degrees_of_lag():
     s = 1j * frequency
     loop = 1e4 / ((1 + s / 1e2) * (1 + s / 1e4) * (1 + s / 1e5))
     assert analysis.phase_margin(frequency, loop) < 0
+
+
+def test_peaking_of_second_order_and_flat_response():
+    frequency = np.logspace(3, 9, 4001)
+    s = 1j * frequency / 1e6
+    assert analysis.peaking_db(frequency, 1 / (1 + 0.6 * s + s * s)) == pytest.approx(
+        -20 * np.log10(2 * 0.3 * np.sqrt(1 - 0.09)), abs=0.01)
+    assert analysis.peaking_db(frequency, 1 / (1 + s)) == 0.0
+    with pytest.raises(MeasureError):
+        analysis.peaking_db(frequency[::-1], 1 / (1 + s))
+
+
+def test_overshoot_rising_and_falling_steps():
+    time = np.linspace(0, 2e-6, 20001)
+    ring = 1 - np.exp(-time / 200e-9) * np.cos(2 * np.pi * 5e6 * time)
+    omega, tau = 2 * np.pi * 5e6, 200e-9
+    at = (np.pi - np.arctan(1 / (omega * tau))) / omega
+    peak = -100 * np.exp(-at / tau) * np.cos(omega * at)
+    assert analysis.overshoot_pct(time, 0.2 + 0.4 * ring, 0, 2e-6, 0.2, 0.6) == pytest.approx(peak, rel=0.01)
+    assert analysis.overshoot_pct(time, 0.6 - 0.4 * ring, 0, 2e-6, 0.6, 0.2) == pytest.approx(peak, rel=0.01)
+    assert analysis.overshoot_pct(time, 0.2 + 0.4 * (1 - np.exp(-time / 1e-7)), 0, 2e-6, 0.2, 0.6) == 0.0
+    with pytest.raises(MeasureError):
+        analysis.overshoot_pct(time, time, 0, 2e-6, 0.3, 0.3)

@@ -210,6 +210,23 @@ def test_pulse_follows_its_own_gain_resistor(tmp_path, capsys, monkeypatch):
     assert float(printed["step_v"]) == pytest.approx(0.47, rel=1e-3)
 
 
+def test_pulse_overshoot_of_a_ringing_step(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 6.5e-6, 65001)
+    columns = pulse_run(time, transfer=1.0)
+    light = (time >= 3.0e-6) & (time < 5.0e-6)
+    ring = 0.25 * np.exp(-(time - 3.0e-6) / 150e-9) * np.cos(2 * np.pi * 7e6 * (time - 3.0e-6))
+    columns[0] = columns[0] - np.where(light, 0.4 * ring, 0.0)
+    write_columns(tmp_path / "pulse.txt", time, *columns)
+    post.pulse(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the ring starts 25 % under the final level and peaks near half a period later
+    omega, tau = 2 * np.pi * 7e6, 150e-9
+    at = (np.pi - np.arctan(1 / (omega * tau))) / omega
+    expected = -25.0 * np.exp(-at / tau) * np.cos(omega * at)
+    assert float(printed["overshoot_pct"]) == pytest.approx(expected, rel=0.02)
+
+
 def test_pulse_refuses_a_late_ready(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     time = np.linspace(0, 6.5e-6, 6501)
@@ -228,3 +245,20 @@ def test_tz_ac_reports_the_lowest_bandwidth(tmp_path, capsys, poles):
     post.tz_ac(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["bw_mhz"]) == pytest.approx(2.0, rel=0.01)
+    assert float(printed["peaking_db"]) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("damping", [(0.2, 0.5, 0.7), (0.7, 0.5, 0.2)])
+def test_tz_ac_reports_the_highest_peaking(tmp_path, capsys, damping):
+    frequency = np.logspace(3, 9, 2401)
+    for level, zeta in zip(("0.5u", "12.5u", "25u"), damping):
+        s = 1j * frequency / 5e6
+        response = 20e3 / (1 + 2 * zeta * s + s * s)
+        np.savetxt(tmp_path / f"tz_ac_{level}.txt",
+                   np.column_stack([frequency, response.real, response.imag]))
+    post.tz_ac(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # second-order peak 1 / (2 zeta sqrt(1 - zeta^2)): 8.14 dB at 0.2, 1.25 dB at 0.5
+    assert float(printed["peaking_db"]) == pytest.approx(8.14, abs=0.05)
+    assert float(printed["peaking_0p5u_db"]) + float(printed["peaking_25u_db"]) == pytest.approx(8.14, abs=0.05)
+    assert float(printed["peaking_12p5u_db"]) == pytest.approx(1.25, abs=0.02)
