@@ -1,4 +1,4 @@
-loop gain of the rail-to-rail follower, tian probe between Z and ZS, six operating points
+loop gain of the rail-to-rail follower, tian probe between Z and ZS, eight operating points
 .include $ROOT/spice/tia.spice
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
@@ -15,11 +15,13 @@ iprobe 0 ZS dc 0 ac 0
 set num_threads=1
 op
 let level_vcm = v(VCM)
-let level_low = v(xdut.VLOW)
-let level_high = v(xdut.VHIGH)
+let below_low = v(xdut.VLOW) - 0.05
+let above_low = v(xdut.VLOW) + 0.05
+let below_high = v(xdut.VHIGH) - 0.05
+let above_high = v(xdut.VHIGH) + 0.05
 let level_top = v(VDD) - 0.2
-* -1 marks full scale, set by 25 uA of photocurrent
-set targets = ( 0.2 $&level_low $&level_vcm $&level_high -1 $&level_top )
+* either side of each handover; -1 marks full scale, set by 25 uA of photocurrent
+set targets = ( 0.2 $&below_low $&above_low $&level_vcm $&below_high $&above_high -1 $&level_top )
 
 set point = 0
 foreach target $targets

@@ -183,6 +183,17 @@ def settle_time(time, output, reference, start, tolerance=0.01, tail=1e-6, margi
     return settled_at - start, final, step
 
 
+def step_across(x, y, at, half_width):
+    """Change of y(x) from at - half_width to at + half_width, both inside a rising x sweep."""
+    x, y = _checked(np.asarray(x, float), np.asarray(y, float))
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("the sweep does not rise")
+    low, high = at - half_width, at + half_width
+    if low < x[0] or high > x[-1]:
+        raise MeasureError(f"{low:g} to {high:g} is not inside the sweep {x[0]:g} to {x[-1]:g}")
+    return float(np.interp(high, x, y) - np.interp(low, x, y))
+
+
 def window_mean(time, value, low, high):
     """Mean of a waveform over low <= t <= high, weighted by the time steps."""
     time, value = _checked(np.asarray(time, float), np.asarray(value, float))

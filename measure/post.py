@@ -16,7 +16,7 @@ FIT_HIGH = 25e-6
 
 
 def tz_dc(folder):
-    data = read_columns(folder / "tz_dc.txt", ["out", "vcm", "x", "in", "gain_current"])
+    data = read_columns(folder / "tz_dc.txt", ["out", "vcm", "x", "in", "gain_current", "vhigh"])
     current = data["scale"]
 
     def slope(values):
@@ -31,6 +31,11 @@ def tz_dc(folder):
     emit("alpha", slope(data["out"]) / slope(data["x"]))
     emit("vcm_ohm", slope(data["vcm"]))
     emit("in_offset_mv", 1e3 * float(data["in"][0] - data["vcm"][0]))
+
+    # the follower hands Z to MH7 at VHIGH, inside the fit
+    vhigh = float(np.median(data["vhigh"]))
+    emit("vhigh_v", vhigh)
+    emit("vhigh_step_mv", 1e3 * analysis.step_across(data["x"], data["out"] - data["x"], vhigh, 0.15))
 
 
 def tz_ac(folder):
@@ -69,7 +74,7 @@ def rgc_loop(folder):
 
 
 def follower_loop(folder):
-    worst_margin(folder, "follower_loop", ("0", "1", "2", "3", "4", "5"))
+    worst_margin(folder, "follower_loop", ("0", "1", "2", "3", "4", "5", "6", "7"))
 
 
 def vcm_loop(folder):
@@ -127,7 +132,7 @@ def supply(folder):
 
 
 def pulse(folder):
-    names = ["out", "vcm", "x", "gain_current", "hold", "ready", "en_req"]
+    names = ["out", "vcm", "x", "gain_current", "hold", "ready", "en_req", "vhigh"]
     data = read_columns(folder / "pulse.txt", names)
     time = data["scale"]
     vdd = supply_voltage()
@@ -150,6 +155,7 @@ def pulse(folder):
     emit("gain_error_pct", abs(error))
     emit("gain_error_signed_pct", error)
     emit("step_v", step)
+    emit("vhigh_clearance_v", light["out"] - analysis.window_mean(time, data["vhigh"], 4.5e-6, 5.0e-6))
     release = analysis.crossing_time(time, data["hold"], vdd / 2, rising=False)
     emit("vcm_error_mv", 1e3 * abs(analysis.value_at(time, data["vcm"], release + 0.5e-6) - dark["vcm"]))
     # the sleep request must fall inside the run, so that the last point shows OUT left to the load

@@ -1,10 +1,11 @@
 .subckt ladder VDD VSS EN ENB VHIGH MID VLOW
 
-* string, 18 units of about 10 kohm on each side of mid
-XRA VLOW BOT VSS sky130_fd_pr__res_high_po_0p35 l=101.2 $ 11 units, vlow near 0.31 vdd
-XRB MID VLOW VSS sky130_fd_pr__res_high_po_0p35 l=64.4 $ 7 units
-XRC VHIGH MID VSS sky130_fd_pr__res_high_po_0p35 l=55.2 $ 6 units, vhigh near 0.67 vdd
-XRD TOP VHIGH VSS sky130_fd_pr__res_high_po_0p35 l=110.4 $ 12 units
+* string, 36 units of about 5 kohm on each side of mid
+* VLOW sits inside the overlap of the follower's input pairs, 0.62 to 0.95 V at ss_cold and 1.62 V
+XRA VLOW BOT VSS sky130_fd_pr__res_high_po_0p35 l=151.8 $ 33 units, vlow near 0.46 vdd
+XRB MID VLOW VSS sky130_fd_pr__res_high_po_0p35 l=13.8 $ 3 units
+XRC VHIGH MID VSS sky130_fd_pr__res_high_po_0p35 l=41.4 $ 9 units, vhigh near 0.625 vdd, 0.12 V under z at 20 uA at ff_hot
+XRD TOP VHIGH VSS sky130_fd_pr__res_high_po_0p35 l=124.2 $ 27 units
 
 * switches
 * one at each end, sized for equal on-resistance, so mid stays at VDD/2 to within the difference

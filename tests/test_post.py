@@ -85,7 +85,7 @@ def test_tz_dc_divides_by_its_own_gain_resistor(tmp_path, capsys):
         vcm = np.full_like(current, 0.9)
         x = vcm + resistance * 0.99 * current
         out = x - 0.002
-        write_columns(tmp_path / "tz_dc.txt", current, out, vcm, x, vcm, 0.99 * current)
+        write_columns(tmp_path / "tz_dc.txt", current, out, vcm, x, vcm, 0.99 * current, vcm + 0.225)
         post.tz_dc(tmp_path)
     lines = capsys.readouterr().out.splitlines()
     errors = [float(line.split(" = ")[1]) for line in lines if line.startswith("slope_error_pct")]
@@ -97,11 +97,33 @@ def test_tz_dc_catches_a_doubled_gain(tmp_path, capsys):
     current = np.arange(0, 30.01e-6, 0.25e-6)
     vcm = np.full_like(current, 0.9)
     x = vcm + 20e3 * current
-    write_columns(tmp_path / "tz_dc.txt", current, vcm + 40e3 * current, vcm, x, vcm, current)
+    write_columns(tmp_path / "tz_dc.txt", current, vcm + 40e3 * current, vcm, x, vcm, current, vcm + 0.225)
     post.tz_dc(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["slope_error_pct"]) == pytest.approx(100.0, rel=1e-6)
     assert float(printed["alpha"]) == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("step", [2e-3, -0.7e-3])
+def test_tz_dc_reads_the_step_of_z_minus_x_at_vhigh(tmp_path, capsys, step):
+    current = np.arange(0, 30.01e-6, 0.25e-6)
+    vcm = np.full_like(current, 0.9)
+    x = vcm + 20e3 * current
+    out = x - 0.003 + np.where(x > 1.125, step, 0.0)
+    write_columns(tmp_path / "tz_dc.txt", current, out, vcm, x, vcm, current, vcm + 0.225)
+    post.tz_dc(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vhigh_v"]) == pytest.approx(1.125)
+    assert float(printed["vhigh_step_mv"]) == pytest.approx(1e3 * step, abs=1e-6)
+
+
+def test_tz_dc_refuses_vhigh_outside_the_sweep(tmp_path):
+    current = np.arange(0, 30.01e-6, 0.25e-6)
+    vcm = np.full_like(current, 0.9)
+    x = vcm + 20e3 * current
+    write_columns(tmp_path / "tz_dc.txt", current, x, vcm, x, vcm, current, vcm + 0.5)
+    with pytest.raises(MeasureError):
+        post.tz_dc(tmp_path)
 
 
 def sequenced_run(time, out_tau=100e-9, ready_at=2.4e-6, vdd=1.8):
@@ -186,7 +208,8 @@ def pulse_run(time, gain_resistance=20e3, transfer=0.97, vdd=1.8, ready_at=2.4e-
     hold[time <= 0.6e-6] = vdd
     ready = np.where((time > ready_at) & (time < 5.6e-6), vdd, 0.0)
     request = np.where((time > 0.5e-6) & (time < 5.5e-6), vdd, 0.0)
-    return [out, vcm, x, gain_current, hold, ready, request]
+    vhigh = np.full_like(time, 0.625 * vdd)
+    return [out, vcm, x, gain_current, hold, ready, request, vhigh]
 
 
 def test_pulse_gain_error_both_signs(tmp_path, capsys, monkeypatch):
@@ -208,6 +231,8 @@ def test_pulse_follows_its_own_gain_resistor(tmp_path, capsys, monkeypatch):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_error_pct"]) == pytest.approx(0.0, abs=1e-3)
     assert float(printed["step_v"]) == pytest.approx(0.47, rel=1e-3)
+    # out in the light is 0.9 + 0.47 + 0.003 against VHIGH at 1.125
+    assert float(printed["vhigh_clearance_v"]) == pytest.approx(0.248, abs=1e-3)
 
 
 def test_pulse_overshoot_of_a_ringing_step(tmp_path, capsys, monkeypatch):
