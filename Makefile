@@ -7,7 +7,7 @@ VENV := build/venv
 # the post scripts that signoff runs find this python first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl setup test signoff pulse review-r1 review-r4 review-r8 clean
+.PHONY: all rtl setup test signoff pulse crossings review-r1 review-r4 review-r8 clean
 
 all: setup rtl
 
@@ -36,6 +36,15 @@ signoff: all
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# each block's bench once at the crossings of the ranges, outside CI; misses are kept in the table
+CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ff_hot_1v62_rc_low,ff_hot_1v62_rc_high,tt_cold_1v98,ff_cold_1v98
+CROSSING_BENCHES := cbuf_op rgc_loop follower_loop vcm_loop tz_dc tz_ac z_swing wake supply pulse
+crossings: all
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
+	  --out build/signoff/crossings | tee build/signoff/crossings.log
+	python3 doc/crossings_table.py build/signoff/crossings/spec/values.csv \
+	  "make crossings" > doc/crossings.rst
 
 # design review R1: current buffer operating point at the slow corners
 review-r1: all
