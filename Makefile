@@ -3,13 +3,15 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/wake.toml
 VENV := build/venv
+# the layout scripts need the klayout module, which the machine's own python has and build/venv lacks
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 # the post scripts that signoff runs find this python first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl setup test signoff pulse review-r1 review-r4 review-r8 clean
+.PHONY: all rtl setup test layout picture signoff pulse review-r1 review-r4 review-r8 clean
 
-all: setup rtl
+all: setup rtl layout
 
 setup: $(VENV)/ready
 
@@ -26,6 +28,19 @@ build/wake_seq.vvp: rtl/wake_seq.sv tb/wake_seq_cosim.sv
 
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
+
+# the conveyor core; cbuf.gds holds the current buffer alone while the follower is not drawn
+layout: build/layout/vcii.gds
+
+build/layout/vcii.gds: layout/vcii.py
+	$(PYTHON_EXE) layout/vcii.py
+
+build/layout/cbuf.gds: build/layout/vcii.gds
+
+picture: doc/cbuf.png
+
+doc/cbuf.png: build/layout/cbuf.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py build/layout/cbuf.gds cbuf $@
 
 # the main job: the duty-cycled pulse through the whole channel at the typical corner
 pulse: all

@@ -1,0 +1,19 @@
+transimpedance slope through the drawn conveyor core, dc sweep of the photocurrent
+.include $ROOT/spice/tia.spice
+.include $ROOT/spice/vcm.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/benches/fixture_channel.spice
+.include $ROOT/benches/fixture_static.spice
+
+* the conveyor core is the configuration's cell; the other blocks stay schematics
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 tia
+ipd VCM PDA dc 0
+
+.save v(OUT) v(VCM) v(xdut.X) v(IN) @r.xdut.xopen.xgain.x0.rbody[i]
+.control
+set num_threads=1
+dc ipd 0 30u 0.25u
+wrdata tz_dc.txt v(OUT) v(VCM) v(xdut.X) v(IN) @r.xdut.xopen.xgain.x0.rbody[i]
+.endc
+.end

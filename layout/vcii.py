@@ -1,0 +1,407 @@
+import os
+import subprocess
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout"
+
+Mos = namedtuple("Mos", "model nets w l nf units")
+Mim = namedtuple("Mim", "nets w l")
+
+# cbuf devices: nets as in spice/cbuf.spice (drain gate source body for a transistor, top plate first
+# for a capacitor), finger width and length in um, fingers per unit, units; w x nf x units is the
+# schematic's width, and M4, M7 and MP3C stand for their numbered units
+CBUF = {
+    "M1": Mos("nfet", "RGO Y tail tail", 5, 0.5, 2, 4),
+    "M2": Mos("nfet", "VDD VCM tail tail", 5, 0.5, 2, 4),
+    "MTAIL": Mos("nfet", "tail NB VSS VSS", 4, 2, 1, 1),
+    "MLOAD": Mos("pfet", "RGO PB VDD VDD", 4, 4, 2, 1),
+    "M3": Mos("nfet", "drain3 RGI Y Y", 5, 0.5, 20, 1),
+    "M4C": Mos("nfet", "Y NC drain4 VSS", 5, 1, 8, 1),
+    "M4": Mos("nfet", "drain4 gate4 VSS VSS", 5, 1, 4, 4),
+    "MP3A": Mos("pfet", "drain3 gate3 VDD VDD", 4, 2, 1, 1),
+    "MP3B": Mos("pfet", "drain3 gate3 VDD VDD", 4, 2, 1, 1),
+    "M8A": Mos("nfet", "VDD drain3 gate3 gate3", 2, 2, 1, 1),
+    "MI3A": Mos("nfet", "gate3 NB VSS VSS", 4, 2, 1, 1),
+    "MP3C": Mos("pfet", "copy3 gate3 VDD VDD", 4, 2, 1, 2),
+    "MN3": Mos("nfet", "copy3 copy3 VSS VSS", 4, 2, 1, 2),
+    "MN3F": Mos("nfet", "gate4 copy3 VSS VSS", 4, 2, 1, 2),
+    "MPQ": Mos("pfet", "stack2 PB VDD VDD", 4, 2, 2, 1),
+    "MQ1": Mos("nfet", "stack1 stack1 VSS VSS", 3.5, 0.5, 2, 1),
+    "MQ2": Mos("nfet", "stack2 stack2 stack1 VSS", 3.5, 0.5, 2, 1),
+    "M5": Mos("nfet", "X stack2 gate4 VSS", 4.5, 0.5, 2, 1),
+    "M4R": Mos("nfet", "replica gate4 VSS VSS", 5, 1, 4, 1),
+    "M4RC": Mos("nfet", "input6 NC replica VSS", 5, 1, 4, 1),
+    "M6": Mos("pfet", "input6 gate6 VDD VDD", 5, 2, 2, 1),
+    "M7": Mos("pfet", "X gate6 VDD VDD", 5, 2, 2, 4),
+    "M8": Mos("nfet", "VDD input6 gate6 gate6", 4, 2, 1, 1),
+    "MI3": Mos("nfet", "gate6 NB VSS VSS", 4, 2, 2, 1),
+    "MPD3": Mos("pfet", "gate3 EN VDD VDD", 0.42, 0.5, 1, 1),
+    "MPD6": Mos("pfet", "gate6 EN VDD VDD", 0.42, 0.5, 1, 1),
+    "XCC": Mim("RGO VSS", 21, 21),
+    "XCF": Mim("Y gate4", 16, 16),
+    "XCA": Mim("input6 VSS", 26, 26),
+}
+CBUF_PORTS = "VDD VSS Y X VCM RGO RGI NB NC PB PC EN".split()
+
+# layers
+NWELL, DNWELL, DIFFUSION = (64, 20), (64, 18), (65, 20)
+MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+METALS = [MET1, MET2, MET3, MET4]
+CUTS = {MET1: (VIA1, 0.15), MET2: (VIA2, 0.2), MET3: (VIA3, 0.2)}
+LABEL = {MET2: (69, 5)}
+
+# wiring, um
+STRAP = 0.4            # met2 straps in a group and tracks in the channel
+STRAP_PITCH = 0.6
+STUB = 0.4             # met3 stubs from the bottom row, met4 from the top row
+STUB_PITCH = 0.7
+UNIT_GAP = 0.4
+GROUP_GAP = 1.5
+RING_MARGIN = 0.6      # from a group's devices and straps to its tap ring's centre line
+ISOLATION = 1.6        # from an isolated p-well's tap ring to the edge of its deep n-well
+WALL = 0.06            # between deep n-wells that share a wall, so that their tap rings coincide
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def um(value):
+    return value / 1000
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+
+
+# devices from Magic's generators
+
+def unit_name(device):
+    if isinstance(device, Mim):
+        return f"mim_{device.w:g}x{device.l:g}".replace(".", "p")
+    return f"{device.model}_w{device.w:g}_l{device.l:g}_nf{device.nf}".replace(".", "p")
+
+
+def magic(script, name):
+    path = OUT / f"{name}.tcl"
+    path.write_text(script + "quit -noprompt\n")
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), path.name],
+                            cwd=OUT, capture_output=True, text=True, timeout=600)
+    (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        sys.exit(f"magic failed; see {OUT / name}.log")
+
+
+def generate(devices):
+    script = []
+    for name, device in {unit_name(device): device for device in devices}.items():
+        if isinstance(device, Mim):
+            kind, params = "cap_mim_m3_1", f"w {device.w} l {device.l}"
+        else:
+            # gate contacts on one side only, the channel's; the source and drain straps take the other
+            kind, params = f"{device.model}_01v8", f"w {device.w} l {device.l} nf {device.nf} guard 0 topc 1 botc 0"
+        script.append(f"load {name} -silent\nbox 0 0 0 0\n"
+                      f"sky130::sky130_fd_pr__{kind}_draw [dict merge [sky130::sky130_fd_pr__{kind}_defaults] {{{params}}}]\n"
+                      f"gds write {name}.gds\n")
+    magic("".join(script), "devices")
+
+
+def draw_rings(name, rings):
+    script = [f"load {name} -silent\ntech unlock *\n"]
+    for kind, area in rings:
+        corners = " ".join(f"{um(value):.3f}um" for value in (area.left, area.bottom, area.right, area.top))
+        script.append(f"box {corners}\n" + {"ptap": "sky130::subconn_guard_draw\n",
+                                               "ntap": "sky130::guard_ring_draw nsc nsd\n",
+                                               "isolation": "sky130::deep_nwell_draw\n",
+                                               "nwell": "paint nwell\n",
+                                               "dnwell": "paint dnwell\n"}[kind])
+    magic("".join(script) + f"gds write {name}.gds\n", name)
+
+
+class Unit:
+    def __init__(self, layout, cell):
+        self.cell = cell
+        self.box = cell.bbox()
+        self.diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*DIFFUSION))).bbox()
+        metal = [shape.bbox() for shape in db.Region(cell.begin_shapes_rec(layout.layer(*MET1))).each()]
+        self.stripes = sorted((one for one in metal if one.top <= self.diffusion.top), key=lambda one: one.left)
+        self.pads = sorted((one for one in metal if one.bottom > self.diffusion.top), key=lambda one: one.left)
+        self.plates = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(layout.layer(*MET4))).each()),
+                             key=lambda one: -one.area())
+
+
+class Part:
+    """Shapes, instances, rings and exits, drawn with the channel above."""
+
+    def __init__(self):
+        self.shapes = {}
+        self.instances = []
+        self.rings = []
+        self.exits = []  # (net, layer, area from which a stub may leave for the channel)
+        self.labels = []
+
+    def add(self, layer, area):
+        self.shapes.setdefault(layer, db.Region()).insert(area)
+
+    def extent(self):
+        found = sum((move * cell.bbox() for cell, move in self.instances), db.Box())
+        found = sum((region.bbox() for region in self.shapes.values()), found)
+        grow = {"ptap": 250, "ntap": 500, "isolation": 400, "nwell": 0, "dnwell": 0}
+        return sum((area.enlarged(grow[kind], grow[kind]) for kind, area in self.rings), found)
+
+    def moved(self, move):
+        other = Part()
+        other.shapes = {layer: region.transformed(move) for layer, region in self.shapes.items()}
+        other.instances = [(cell, move * place) for cell, place in self.instances]
+        other.rings = [(kind, move * area) for kind, area in self.rings]
+        other.exits = [(net, layer, move * area) for net, layer, area in self.exits]
+        return other
+
+    def merge(self, other):
+        for layer, region in other.shapes.items():
+            self.shapes.setdefault(layer, db.Region()).insert(region)
+        self.instances += other.instances
+        self.rings += other.rings
+        self.exits += other.exits
+
+
+def via(part, x, y, lower, upper):
+    for layer in METALS[METALS.index(lower):METALS.index(upper) + 1]:
+        half = {MET1: (0.16, 0.16), MET3: (0.2, 0.3)}.get(layer, (0.2, 0.2))  # met3 needs 0.24 um2
+        part.add(layer, box(x - half[0], y - half[1], x + half[0], y + half[1]))
+        if layer != upper:
+            cut, side = CUTS[layer]
+            part.add(cut, box(x - side / 2, y - side / 2, x + side / 2, y + side / 2))
+
+
+def ring_strip(part, net, area, offset=0.0):
+    """Contacts and met1 on the channel side of a tap ring, whose li runs offset above area's top edge."""
+    y, left, right = um(area.top) + offset, um(area.left) + 0.4, um(area.right) - 0.4
+    strip = box(left, y - 0.16, right, y + 0.16)
+    part.add(MET1, strip)
+    x = left + 0.1
+    while x + 0.27 <= right:
+        part.add(MCON, box(x, y - 0.085, x + 0.17, y + 0.085))
+        x += 0.5
+    part.exits.append((net, MET1, strip))
+
+
+def strap(part, net, y, left, right, ends):
+    """A met2 strap at y, with a met1 leg and a via down to each end (a stripe or a gate pad)."""
+    part.add(MET2, box(left, y - STRAP / 2, right, y + STRAP / 2))
+    part.exits.append((net, MET2, box(left, y - STRAP / 2, right, y + STRAP / 2)))
+    for end in ends:
+        centre = um(end.center().x)
+        reach = um(end.bottom) + (0.1 if end.bottom > nm(y) else 0.0)
+        part.add(MET1, box(centre - 0.145, y, centre + 0.145, reach))
+        via(part, centre, y, MET1, MET2)
+
+
+def group(table, units, pattern, letters=None):
+    """Units in a row inside one ring, e.g. 'D A B B A D' with {'A': 'M1', 'B': 'M2'}; D is a dummy, tied to the source."""
+    part, letters = Part(), letters or {}
+    names = [letters.get(letter, letter) for letter in pattern.split()]
+    first = table[next(name for name in names if name != "D")]
+    source, body = first.nets.split()[2:]
+    stripes, gates, x = [], [], 0.0
+    for name in names:
+        unit = units[unit_name(first if name == "D" else table[name])]
+        drain, gate, own_source = [source] * 3 if name == "D" else table[name].nets.split()[:3]
+        move = db.Trans(nm(x) - unit.box.left, -unit.diffusion.top)
+        part.instances.append((unit.cell, move))
+        stripes += [(own_source if n % 2 == 0 else drain, move * one) for n, one in enumerate(unit.stripes)]
+        gates += [(gate, move * one) for one in unit.pads]
+        x += um(unit.box.width()) + UNIT_GAP
+
+    # every strap and ring sends a stub to the channel, so a small group is widened to let them pass
+    isolated = first.model == "nfet" and body != "VSS"
+    exits = len({net for net, _ in stripes}) + len({net for net, _ in gates}) + 1 + isolated
+    left, right = um(part.extent().left), um(part.extent().right)
+    spare = max(0.0, exits * STUB_PITCH + 0.7 - (right - left)) / 2
+    left, right = left - spare, right + spare
+
+    # source and drain straps below the diffusion, gate straps above the pads
+    bottom = min(um(one.bottom) for _, one in stripes)
+    for n, net in enumerate(dict.fromkeys(net for net, _ in stripes)):
+        strap(part, net, bottom - 0.45 - n * STRAP_PITCH, left, right, [one for other, one in stripes if other == net])
+    top = max(um(one.top) for _, one in gates)
+    for n, net in enumerate(dict.fromkeys(net for net, _ in gates)):
+        strap(part, net, top + 0.45 + n * STRAP_PITCH, left, right, [one for other, one in gates if other == net])
+
+    # tap ring on the body; an nfet whose body is not VSS gets deep n-well and an n-well ring on VDD
+    inner = part.extent().enlarged(nm(RING_MARGIN), nm(RING_MARGIN))
+    if first.model == "pfet":
+        part.rings += [("nwell", inner.enlarged(nm(0.5), nm(0.5))), ("ntap", inner)]
+    else:
+        part.rings.append(("ptap", inner))
+    ring_strip(part, body, inner)
+    if isolated:
+        well = inner.enlarged(nm(ISOLATION), nm(ISOLATION))
+        part.rings.append(("isolation", well))
+        ring_strip(part, "VDD", well, 0.03)
+    return part
+
+
+def capacitor(table, units, name):
+    part, unit = Part(), units[unit_name(table[name])]
+    part.instances.append((unit.cell, db.Trans()))
+    # the generator brings both plates to met4: the top plate over the capm, the bottom one in a strip beside it
+    for net, plate in zip(table[name].nets.split(), unit.plates):
+        part.exits.append((net, MET4, plate))
+    return part
+
+
+# cbuf placement
+
+def cbuf_bottom(units):
+    return [
+        # error pair, interdigitated and common-centroid in its own p-well on tail
+        group(CBUF, units, "D A B B A A B B A D", {"A": "M1", "B": "M2"}),
+        group(CBUF, units, "M3"),
+        group(CBUF, units, "M8A"),
+        group(CBUF, units, "M8"),
+        # sink side of the X mirror: M4R at the centre of the four M4 units
+        group(CBUF, units, "D A A R A A D", {"A": "M4", "R": "M4R"}),
+        group(CBUF, units, "M4C M4RC"),
+        group(CBUF, units, "D A B B A D", {"A": "MN3", "B": "MN3F"}),
+        group(CBUF, units, "MQ1 MQ2 M5"),
+        group(CBUF, units, "MTAIL MI3A MI3"),
+    ]
+
+
+def cbuf_top(units):
+    return [
+        # source side of the X mirror: M6 at the centre of the four M7 units
+        group(CBUF, units, "D B B A B B D", {"A": "M6", "B": "M7"}),
+        # the M3 copy: MP3A and MP3B between the two MP3C units
+        group(CBUF, units, "D C A B C D", {"A": "MP3A", "B": "MP3B", "C": "MP3C"}),
+        group(CBUF, units, "MLOAD MPQ"),
+        group(CBUF, units, "MPD3 MPD6"),
+        capacitor(CBUF, units, "XCA"),
+        capacitor(CBUF, units, "XCC"),
+        capacitor(CBUF, units, "XCF"),
+    ]
+
+
+# assembly
+
+def row(parts, flip):
+    """Parts side by side with their channel sides on y = 0; the top row is mirrored to face down."""
+    placed, right, last_well = Part(), 0, None
+    turn = db.Trans.M0 if flip else db.Trans.R0
+    for part in parts:
+        extent = turn * part.extent()
+        well = next((turn * area for kind, area in part.rings if kind == "isolation"), None)
+        if well and last_well:
+            shift = last_well.right + nm(WALL) - well.left
+        else:
+            shift = right + nm(GROUP_GAP) - extent.left
+        move = db.Trans(shift, -(extent.bottom if flip else extent.top)) * turn
+        placed.merge(part.moved(move))
+        right, last_well = placed.extent().right, well and move * part.rings[-1][1]
+    return placed
+
+
+def channel(bottom, top, ports):
+    """Met2 tracks between the rows, one for each net; every exit reaches its track by one straight stub."""
+    sides = {port: set() for port in ports}
+    for side, part in (("bottom", bottom), ("top", top)):
+        for net, _, _ in part.exits:
+            sides.setdefault(net, set()).add(side)
+    # nets of the top row alone take the upper tracks, those of the bottom row the lower ones
+    order = sorted(sides, key=lambda net: (sides[net] == {"bottom"}, sides[net] == {"bottom", "top"}, net))
+    base = um(bottom.extent().top) + 0.8
+    tracks = {net: base + (len(order) - 1 - n) * STRAP_PITCH for n, net in enumerate(order)}
+    top = top.moved(db.Trans(0, nm(base + len(order) * STRAP_PITCH + 0.6) - top.extent().bottom))
+
+    wires, taken, reach = Part(), {MET3: [], MET4: []}, {}
+
+    def free(layer, x, low, high):
+        return all(abs(x - other) >= STUB_PITCH or high + 0.4 < start or low - 0.4 > end for other, start, end in taken[layer])
+
+    exits = sorted(((side, *one) for side, part in (("bottom", bottom), ("top", top)) for one in part.exits),
+                   key=lambda one: one[3].width())
+    for side, net, layer, area in exits:
+        stub, track = (MET3 if side == "bottom" else MET4), tracks[net]
+        start = um(area.bottom) if layer == MET4 else um(area.center().y)
+        low, high = sorted((start, track))
+        margin = 0.5 if layer == MET4 else 0.35
+        x, last = um(area.left) + margin, um(area.right) - margin
+        if last < x:
+            x = last = um(area.center().x)
+        while not (free(stub, x, low - 0.3, high + 0.3) and (stub == MET3 or free(MET3, x, track - 0.3, track + 0.3))):
+            x += 0.05
+            if x > last + 1e-6:
+                sys.exit(f"no room for a stub of {net} from {area}")
+        taken[stub].append((x, low - 0.3, high + 0.3))
+        if stub == MET4:
+            taken[MET3].append((x, track - 0.3, track + 0.3))
+            if layer != MET4:
+                taken[MET3].append((x, start - 0.3, start + 0.3))
+        if layer != MET4:
+            via(wires, x, start, layer, stub)
+        wires.add(stub, box(x - STUB / 2, low - 0.2, x + STUB / 2, high + 0.2))
+        via(wires, x, track, MET2, stub)
+        reach.setdefault(net, []).append(x)
+
+    for net, y in tracks.items():
+        xs = reach.get(net, [um(bottom.extent().left) + 1.0])
+        wires.add(MET2, box(min(xs) - 0.5, y - STRAP / 2, max(xs) + 0.5, y + STRAP / 2))
+        if net in ports:
+            wires.labels.append((net, MET2, min(xs) - 0.3, y))
+    wires.merge(bottom)
+    wires.merge(top)
+    return wires
+
+
+def write(layout, name, block):
+    # one n-well under every pfet group, and one deep n-well, of one height, under the isolated p-wells
+    rings = [(kind, area) for kind, area in block.rings if kind != "nwell"]
+    wells = [area for kind, area in block.rings if kind == "nwell"]
+    deep = sum((area for kind, area in rings if kind == "isolation"), db.Box())
+    rings = [(kind, db.Box(area.left, deep.bottom, area.right, deep.top) if kind == "isolation" else area) for kind, area in rings]
+    rings = [("nwell", sum(wells, db.Box()))] * bool(wells) + [("dnwell", deep)] * (not deep.empty()) + rings
+    draw_rings(f"{name}_rings", rings)
+    layout.read(str(OUT / f"{name}_rings.gds"))
+
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(layout.cell(f"{name}_rings").cell_index(), db.Trans()))
+    for unit, move in block.instances:
+        cell.insert(db.CellInstArray(unit.cell_index(), move))
+    for layer, region in block.shapes.items():
+        cell.shapes(layout.layer(*layer)).insert(region.merged())
+    for text, layer, x, y in block.labels:
+        cell.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, nm(x), nm(y)))
+    return cell
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    generate(CBUF.values())
+    layout = db.Layout()
+    layout.dbu = 0.001
+    units = {}
+    for name in dict.fromkeys(map(unit_name, CBUF.values())):
+        layout.read(str(OUT / f"{name}.gds"))
+        units[name] = Unit(layout, layout.cell(name))
+
+    cbuf = write(layout, "cbuf", channel(row(cbuf_bottom(units), False), row(cbuf_top(units), True), CBUF_PORTS))
+    layout.write(str(OUT / "cbuf.gds"))
+
+    # the core holds cbuf alone until the follower is drawn
+    vcii = layout.create_cell("vcii")
+    vcii.insert(db.CellInstArray(cbuf.cell_index(), db.Trans()))
+    for label in cbuf.shapes(layout.layer(*LABEL[MET2])).each():
+        vcii.shapes(layout.layer(*LABEL[MET2])).insert(label.text)
+    layout.write(str(OUT / "vcii.gds"))
+    print(f"cbuf: {um(cbuf.bbox().width()):.2f} x {um(cbuf.bbox().height()):.2f} um")
+
+
+if __name__ == "__main__":
+    main()

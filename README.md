@@ -77,7 +77,8 @@ has settled:
 
 The project needs ngspice 45 with XSPICE d_cosim and its Icarus Verilog bridge (ivlng), Icarus
 Verilog, GNU make, Python 3 (numpy, scipy and pytest are installed into build/venv by `make setup`),
-and `signoff`, the project's sign-off command. Only a
+and `signoff`, the project's sign-off command. The layout needs Magic with the sky130A PDK under
+`$PDK_ROOT` and a Python with the klayout module (`PYTHON_EXE`, by default /opt/eda/bin/python3). Only a
 run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing
 item listed in `signoff/pending`, each with its reason.
 
@@ -92,6 +93,12 @@ The tests of the measurement code:
 
     make test
 
+The conveyor core's layout, drawn into build/layout/ (doc/layout.rst describes it), and its
+picture doc/cbuf.png:
+
+    make layout
+    make picture
+
 `make signoff` runs every configuration in `signoff/`, and `.ci/run` does all of this on a fresh
 machine. The design-review runs are `make review-r1`, `make review-r4` and `make review-r8`.
 
@@ -103,6 +110,7 @@ machine. The design-review runs are `make review-r1`, `make review-r4` and `make
 | benches/ | ngspice decks and their fixtures |
 | measure/ | the Python code that turns the decks' output into figures |
 | rtl/, tb/ | the sequencer and its cosimulation wrapper |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the conveyor core's layout script and its picture script |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, with tests/cases |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the layout |
