@@ -11,10 +11,12 @@ OUT = ROOT / "build" / "layout"
 
 Mos = namedtuple("Mos", "model nets w l nf units")
 Mim = namedtuple("Mim", "nets w l")
+Res = namedtuple("Res", "nets l")
 
 # cbuf devices: nets as in spice/cbuf.spice (drain gate source body for a transistor, top plate first
-# for a capacitor), finger width and length in um, fingers per unit, units; w x nf x units is the
-# schematic's width, and M4, M7 and MP3C stand for their numbered units
+# for a capacitor), then sizes in um; a transistor has finger width and length, fingers per unit and
+# units, so w x nf x units is the schematic's width, and M4, M7 and MP3C stand for their numbered units;
+# a res_high_po_0p35 has its length
 CBUF = {
     "M1": Mos("nfet", "RGO Y tail tail", 5, 0.5, 2, 4),
     "M2": Mos("nfet", "VDD VCM tail tail", 5, 0.5, 2, 4),
@@ -84,6 +86,8 @@ def box(x1, y1, x2, y2):
 def unit_name(device):
     if isinstance(device, Mim):
         return f"mim_{device.w:g}x{device.l:g}".replace(".", "p")
+    if isinstance(device, Res):
+        return f"res_l{device.l:g}".replace(".", "p")
     return f"{device.model}_w{device.w:g}_l{device.l:g}_nf{device.nf}".replace(".", "p")
 
 
@@ -103,6 +107,8 @@ def generate(devices):
     for name, device in {unit_name(device): device for device in devices}.items():
         if isinstance(device, Mim):
             kind, params = "cap_mim_m3_1", f"w {device.w} l {device.l}"
+        elif isinstance(device, Res):
+            kind, params = "res_high_po_0p35", f"l {device.l} guard 0"
         else:
             # gate contacts on one side only, the channel's; the source and drain straps take the other
             kind, params = f"{device.model}_01v8", f"w {device.w} l {device.l} nf {device.nf} guard 0 topc 1 botc 0"
@@ -130,6 +136,7 @@ class Unit:
         self.box = cell.bbox()
         self.diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*DIFFUSION))).bbox()
         metal = [shape.bbox() for shape in db.Region(cell.begin_shapes_rec(layout.layer(*MET1))).each()]
+        self.heads = sorted(metal, key=lambda one: one.bottom)
         self.stripes = sorted((one for one in metal if one.top <= self.diffusion.top), key=lambda one: one.left)
         self.pads = sorted((one for one in metal if one.bottom > self.diffusion.top), key=lambda one: one.left)
         self.plates = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(layout.layer(*MET4))).each()),
@@ -254,6 +261,20 @@ def capacitor(table, units, name):
     # the generator brings both plates to met4: the top plate over the capm, the bottom one in a strip beside it
     for net, plate in zip(table[name].nets.split(), unit.plates):
         part.exits.append((net, MET4, plate))
+    return part
+
+
+def resistor(table, units, name):
+    """A res_high_po bar in a p-tap ring. Its heads reach out to opposite sides, so that their stubs pass each other."""
+    part, unit = Part(), units[unit_name(table[name])]
+    part.instances.append((unit.cell, db.Trans()))
+    for net, head, side in zip(table[name].nets.split(), unit.heads, (1, -1)):
+        x, y = um(head.center().x), um(head.center().y)
+        part.add(MET1, box(x, y - 0.16, x + side * 1.4, y + 0.16))
+        part.exits.append((net, MET1, box(x, y - 0.16, x + side * 1.4, y + 0.16)))
+    inner = part.extent().enlarged(nm(RING_MARGIN), nm(RING_MARGIN))
+    part.rings.append(("ptap", inner))
+    ring_strip(part, "VSS", inner)
     return part
 
 
