@@ -91,20 +91,23 @@ def unit_name(device):
     return f"{device.model}_w{device.w:g}_l{device.l:g}_nf{device.nf}".replace(".", "p")
 
 
-def magic(script, name):
+def magic(script, name, written):
+    # Magic goes on past a Tcl error, so a missing GDS is the sign of one
+    for file in written:
+        (OUT / file).unlink(missing_ok=True)
     path = OUT / f"{name}.tcl"
     path.write_text(script + "quit -noprompt\n")
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), path.name],
                             cwd=OUT, capture_output=True, text=True, timeout=600)
     (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
+    if result.returncode or not all((OUT / file).exists() for file in written):
         sys.exit(f"magic failed; see {OUT / name}.log")
 
 
 def generate(devices):
-    script = []
-    for name, device in {unit_name(device): device for device in devices}.items():
+    script, unique = [], {unit_name(device): device for device in devices}
+    for name, device in unique.items():
         if isinstance(device, Mim):
             kind, params = "cap_mim_m3_1", f"w {device.w} l {device.l}"
         elif isinstance(device, Res):
@@ -115,7 +118,7 @@ def generate(devices):
         script.append(f"load {name} -silent\nbox 0 0 0 0\n"
                       f"sky130::sky130_fd_pr__{kind}_draw [dict merge [sky130::sky130_fd_pr__{kind}_defaults] {{{params}}}]\n"
                       f"gds write {name}.gds\n")
-    magic("".join(script), "devices")
+    magic("".join(script), "devices", [f"{name}.gds" for name in unique])
 
 
 def draw_rings(name, rings):
@@ -127,7 +130,7 @@ def draw_rings(name, rings):
                                                "isolation": "sky130::deep_nwell_draw\n",
                                                "nwell": "paint nwell\n",
                                                "dnwell": "paint dnwell\n"}[kind])
-    magic("".join(script) + f"gds write {name}.gds\n", name)
+    magic("".join(script) + f"gds write {name}.gds\n", name, [f"{name}.gds"])
 
 
 class Unit:
