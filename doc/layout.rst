@@ -97,6 +97,17 @@ devices) fall in other bins of the kit's models than the schematic's single wide
 each device's finger count given as nf in a copy of the schematic, the schematic reads 0.6166 % at
 tt, as the extracted netlist does.
 
+The same holds for the small-signal benches, run at tt alone through copies of tz_ac and rgc_loop
+that include the blocks around ``cbuf``. The schematic rows keep the estimated wire loads.
+
+============================================ ========== ========================== ==========
+Netlist of cbuf                              bw_mhz     peaking_db (at 25 uA)      pm_deg
+============================================ ========== ========================== ==========
+schematic                                    6.26       3.99                       62.4
+schematic with the drawn finger counts (nf)  7.43       4.45                       68.1
+extracted                                    7.26       5.25                       68.8
+============================================ ========== ========================== ==========
+
 Not drawn yet
 -------------
 
