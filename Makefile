@@ -29,18 +29,23 @@ build/wake_seq.vvp: rtl/wake_seq.sv tb/wake_seq_cosim.sv
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-# the conveyor core; cbuf.gds holds the current buffer alone while the follower is not drawn
-layout: build/layout/vcii.gds
+# the conveyor core, with cbuf and vbuf also written as cells of their own
+layout: build/layout/vcii.gds build/layout/vcii_lvs.spice
 
 build/layout/vcii.gds: layout/vcii.py
 	$(PYTHON_EXE) layout/vcii.py
 
-build/layout/cbuf.gds: build/layout/vcii.gds
+build/layout/cbuf.gds build/layout/vbuf.gds: build/layout/vcii.gds
 
-picture: doc/cbuf.png
+# the core's schematic for LVS, which refuses the estimated wire loads as ideal elements
+build/layout/vcii_lvs.spice: spice/cbuf.spice spice/vbuf.spice spice/vcii.spice
+	mkdir -p build/layout
+	cat $^ | grep -v -E '^(C?cw_|\.include)' > $@
 
-doc/cbuf.png: build/layout/cbuf.gds layout/snapshot.py
-	$(PYTHON_EXE) layout/snapshot.py build/layout/cbuf.gds cbuf $@
+picture: doc/vcii.png
+
+doc/vcii.png: build/layout/vcii.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py build/layout/vcii.gds vcii $@
 
 # the main job: the duty-cycled pulse through the whole channel at the typical corner
 pulse: all

@@ -10,10 +10,10 @@ transimpedance slope through the drawn conveyor core, dc sweep of the photocurre
 xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 tia
 ipd VCM PDA dc 0
 
-.save v(OUT) v(VCM) v(xdut.X) v(IN) @r.xdut.xopen.xgain.x0.rbody[i]
+.save v(OUT) v(VCM) v(xdut.X) v(IN) @r.xdut.xopen.xgain.x0.rbody[i] v(xdut.xopen.VHIGH)
 .control
 set num_threads=1
 dc ipd 0 30u 0.25u
-wrdata tz_dc.txt v(OUT) v(VCM) v(xdut.X) v(IN) @r.xdut.xopen.xgain.x0.rbody[i]
+wrdata tz_dc.txt v(OUT) v(VCM) v(xdut.X) v(IN) @r.xdut.xopen.xgain.x0.rbody[i] v(xdut.xopen.VHIGH)
 .endc
 .end

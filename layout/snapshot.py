@@ -20,7 +20,7 @@ def main(gds, cell, png):
         if (layer.source_layer, layer.source_datatype) in hidden or layer.source_datatype in (5, 16):
             layer.visible = False
     view.zoom_fit()
-    view.save_image(png, 1200, 400)
+    view.save_image(png, 1800, 330)
 
 
 if __name__ == "__main__":

@@ -50,6 +50,78 @@ CBUF = {
 }
 CBUF_PORTS = "VDD VSS Y X VCM RGO RGI NB NC PB PC EN".split()
 
+# vbuf devices, in the same form; a device under l = 0.26 um is drawn as single fingers, because the
+# generator staggers the gate contacts of a multi-finger one to both ends, where the straps run
+VBUF = {
+    "MH1": Mos("nfet", "tr X ns ns", 5, 0.5, 2, 2),
+    "MH2": Mos("nfet", "tl ZS ns ns", 5, 0.5, 2, 2),
+    "tail_n": Mos("nfet", "ns ntail VSS VSS", 4, 2, 2, 1),
+    "ML1": Mos("pfet", "br X ps ps", 10, 0.15, 1, 2),
+    "ML2": Mos("pfet", "bl ZS ps ps", 10, 0.15, 1, 2),
+    "handover": Mos("pfet", "low_sense VLOW ps ps", 10, 0.15, 1, 8),
+    "tail_p": Mos("pfet", "ps PB VDD VDD", 4, 2, 1, 1),
+    "low_diode": Mos("nfet", "low_sense low_sense VSS VSS", 2, 2, 1, 1),
+    "low_mirror": Mos("nfet", "below low_sense VSS VSS", 2, 2, 1, 2),
+    "low_source": Mos("pfet", "below PB VDD VDD", 4, 2, 1, 1),
+    "low_idle": Mos("nfet", "below DRIVEB VSS VSS", 0.42, 0.5, 1, 1),
+    "low_inv_n": Mos("nfet", "below_bar below VSS VSS", 0.42, 0.5, 1, 1),
+    "low_inv_p": Mos("pfet", "below_bar below VDD VDD", 0.84, 0.5, 1, 1),
+    "low_buf_n": Mos("nfet", "low_enable below_bar VSS VSS", 0.42, 0.5, 1, 1),
+    "low_buf_p": Mos("pfet", "low_enable below_bar VDD VDD", 1.68, 0.5, 1, 1),
+    "high_x": Mos("nfet", "high_sense X hs VSS", 4, 1, 1, 2),
+    "high_ref": Mos("nfet", "VDD VHIGH hs VSS", 4, 1, 1, 1),
+    "high_tail": Mos("nfet", "hs NB VSS VSS", 1, 2, 1, 1),
+    "high_diode": Mos("pfet", "high_sense high_sense VDD VDD", 2, 1, 1, 1),
+    "high_mirror": Mos("pfet", "above high_sense VDD VDD", 2, 1, 1, 1),
+    "high_sink": Mos("nfet", "above NB VSS VSS", 1, 4, 1, 1),
+    "high_idle": Mos("nfet", "above DRIVEB VSS VSS", 0.42, 0.5, 1, 1),
+    "high_inv_n": Mos("nfet", "above_bar above VSS VSS", 0.42, 0.5, 1, 1),
+    "high_inv_p": Mos("pfet", "above_bar above VDD VDD", 0.84, 0.5, 1, 1),
+    "tail_n_pass": Mos("nfet", "NB DRIVE ntail VSS", 1, 0.15, 1, 1),
+    "tail_n_off": Mos("nfet", "ntail DRIVEB VSS VSS", 1, 0.15, 1, 1),
+    "mirror_left": Mos("pfet", "tl ml VDD VDD", 5, 0.5, 2, 2),
+    "mirror_right": Mos("pfet", "tr ml VDD VDD", 5, 0.5, 2, 2),
+    "cascode_tl": Mos("pfet", "ml PC tl VDD", 5, 1, 2, 2),
+    "cascode_tr": Mos("pfet", "gp PC tr VDD", 5, 1, 2, 2),
+    "sink_left": Mos("nfet", "bl NB VSS VSS", 4, 2, 1, 2),
+    "sink_right": Mos("nfet", "br NB VSS VSS", 4, 2, 1, 2),
+    "cascode_bl": Mos("nfet", "ml NC bl VSS", 4, 1, 2, 1),
+    "cascode_br": Mos("nfet", "gn NC br VSS", 4, 1, 2, 1),
+    "float_p": Mos("pfet", "gn vbp gp gp", 10, 0.18, 1, 10),
+    "float_n": Mos("nfet", "gp vbn gn VSS", 5, 0.5, 2, 1),
+    "replica_mp": Mos("pfet", "pr pr VDD VDD", 10, 0.18, 1, 1),
+    "replica_float_p": Mos("pfet", "vbp vbp pr pr", 10, 0.18, 1, 5),
+    "replica_sink": Mos("nfet", "vbp NB VSS VSS", 2, 2, 1, 1),
+    "replica_source": Mos("pfet", "vbn PB VDD VDD", 4, 2, 1, 1),
+    "replica_float_n": Mos("nfet", "vbn vbn nr VSS", 5, 0.5, 1, 1),
+    "replica_mn": Mos("nfet", "nr nr VSS VSS", 5, 0.25, 1, 1),
+    "MP_switch": Mos("pfet", "sh DRIVEB VDD VDD", 10, 0.2, 1, 3),
+    "MP": Mos("pfet", "Z gp sh VDD", 10, 0.18, 1, 12),
+    "MN": Mos("nfet", "Z gn sl VSS", 8, 0.25, 1, 6),
+    "MN_switch": Mos("nfet", "sl DRIVE VSS VSS", 10, 0.15, 1, 2),
+    "MH7_switch": Mos("pfet", "sh7 above_bar VDD VDD", 10, 0.2, 1, 6),
+    "MH7": Mos("pfet", "Z gp sh7 VDD", 10, 0.18, 1, 12),
+    "ML7": Mos("nfet", "Z gn sl7 VSS", 8, 0.25, 1, 3),
+    "ML7_switch": Mos("nfet", "sl7 low_enable VSS VSS", 10, 0.15, 1, 2),
+    "precharge_gp_n": Mos("nfet", "gp DRIVEB pr VSS", 1, 0.15, 1, 1),
+    "precharge_gp_p": Mos("pfet", "gp DRIVE pr VDD", 1, 0.2, 1, 1),
+    "precharge_gn": Mos("nfet", "gn DRIVEB nr VSS", 1, 0.15, 1, 1),
+    "C1": Mim("gp miller_p", 20, 20),
+    "C2": Mim("gn miller_n", 20, 20),
+    "zero_p": Res("miller_p Z", 20),
+    "zero_n": Res("miller_n Z", 20),
+}
+VBUF_PORTS = "VDD VSS X Z ZS VHIGH VLOW DRIVE DRIVEB NB NC PB PC".split()
+
+# nets that the core joins between the two blocks, on the lowest tracks of both channels in this order
+JOINED = "VSS X VDD NB NC PB PC".split()
+
+# A ladder tap takes the gate strap next to the devices, and a net that swings with the signal the
+# farthest one, so that no tap strap runs beside X or Z. What a tap picks up reaches VCM through the
+# ladder and the mid-rail driver, and returns to Y through the photodiode's capacitance.
+TAPS = {"VHIGH", "VLOW"}
+SWINGING = {"X", "Z", "ZS"}
+
 # layers
 NWELL, DNWELL, DIFFUSION = (64, 20), (64, 18), (65, 20)
 MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
@@ -129,6 +201,7 @@ def draw_rings(name, rings):
                                                "ntap": "sky130::guard_ring_draw nsc nsd\n",
                                                "isolation": "sky130::deep_nwell_draw\n",
                                                "nwell": "paint nwell\n",
+                                               "well": "paint nwell\n",
                                                "dnwell": "paint dnwell\n"}[kind])
     magic("".join(script) + f"gds write {name}.gds\n", name, [f"{name}.gds"])
 
@@ -162,7 +235,7 @@ class Part:
     def extent(self):
         found = sum((move * cell.bbox() for cell, move in self.instances), db.Box())
         found = sum((region.bbox() for region in self.shapes.values()), found)
-        grow = {"ptap": 250, "ntap": 500, "isolation": 400, "nwell": 0, "dnwell": 0}
+        grow = {"ptap": 250, "ntap": 500, "isolation": 400, "nwell": 0, "well": 0, "dnwell": 0}
         return sum((area.enlarged(grow[kind], grow[kind]) for kind, area in self.rings), found)
 
     def moved(self, move):
@@ -183,7 +256,8 @@ class Part:
 
 def via(part, x, y, lower, upper):
     for layer in METALS[METALS.index(lower):METALS.index(upper) + 1]:
-        half = {MET1: (0.16, 0.16), MET3: (0.2, 0.3)}.get(layer, (0.2, 0.2))  # met3 needs 0.24 um2
+        # a met1 pad 0.26 um wide clears the stripe beside it in a single finger (0.44 um), and met3 needs 0.24 um2
+        half = {MET1: (0.13, 0.16), MET3: (0.2, 0.3)}.get(layer, (0.2, 0.2))
         part.add(layer, box(x - half[0], y - half[1], x + half[0], y + half[1]))
         if layer != upper:
             cut, side = CUTS[layer]
@@ -209,7 +283,7 @@ def strap(part, net, y, left, right, ends):
     for end in ends:
         centre = um(end.center().x)
         reach = um(end.bottom) + (0.1 if end.bottom > nm(y) else 0.0)
-        part.add(MET1, box(centre - 0.145, y, centre + 0.145, reach))
+        part.add(MET1, box(centre - 0.13, y, centre + 0.13, reach))
         via(part, centre, y, MET1, MET2)
 
 
@@ -217,6 +291,12 @@ def group(table, units, pattern, letters=None):
     """Units in a row inside one ring, e.g. 'D A B B A D' with {'A': 'M1', 'B': 'M2'}; D is a dummy, tied to the source."""
     part, letters = Part(), letters or {}
     names = [letters.get(letter, letter) for letter in pattern.split()]
+    # a device named once stands for all of its units
+    counts = {name: names.count(name) for name in names}
+    names = [one for name in names for one in [name] * (table[name].units if name != "D" and counts[name] == 1 else 1)]
+    for name in set(names) - {"D"}:
+        if names.count(name) != table[name].units:
+            sys.exit(f"{name} has {table[name].units} units but {pattern} places {names.count(name)}")
     first = table[next(name for name in names if name != "D")]
     source, body = first.nets.split()[2:]
     stripes, gates, x = [], [], 0.0
@@ -241,13 +321,15 @@ def group(table, units, pattern, letters=None):
     for n, net in enumerate(dict.fromkeys(net for net, _ in stripes)):
         strap(part, net, bottom - 0.45 - n * STRAP_PITCH, left, right, [one for other, one in stripes if other == net])
     top = max(um(one.top) for _, one in gates)
-    for n, net in enumerate(dict.fromkeys(net for net, _ in gates)):
+    order = sorted(dict.fromkeys(net for net, _ in gates), key=lambda net: (net not in TAPS) + (net in SWINGING))
+    for n, net in enumerate(order):
         strap(part, net, top + 0.45 + n * STRAP_PITCH, left, right, [one for other, one in gates if other == net])
 
-    # tap ring on the body; an nfet whose body is not VSS gets deep n-well and an n-well ring on VDD
+    # tap ring on the body; an nfet whose body is not VSS gets deep n-well and an n-well ring on VDD,
+    # and a pfet whose body is not VDD gets an n-well of its own
     inner = part.extent().enlarged(nm(RING_MARGIN), nm(RING_MARGIN))
     if first.model == "pfet":
-        part.rings += [("nwell", inner.enlarged(nm(0.5), nm(0.5))), ("ntap", inner)]
+        part.rings += [("nwell" if body == "VDD" else "well", inner.enlarged(nm(0.5), nm(0.5))), ("ntap", inner)]
     else:
         part.rings.append(("ptap", inner))
     ring_strip(part, body, inner)
@@ -313,6 +395,49 @@ def cbuf_top(units):
     ]
 
 
+# vbuf placement
+
+def vbuf_bottom(units):
+    return [
+        # input pair, common-centroid in its own p-well on ns
+        group(VBUF, units, "D A B B A D", {"A": "MH1", "B": "MH2"}),
+        group(VBUF, units, "tail_n tail_n_pass tail_n_off"),
+        group(VBUF, units, "D A B B A D", {"A": "sink_left", "B": "sink_right"}),
+        group(VBUF, units, "cascode_bl cascode_br"),
+        group(VBUF, units, "float_n replica_float_n replica_mn replica_sink"),
+        group(VBUF, units, "precharge_gp_n precharge_gn"),
+        group(VBUF, units, "MN ML7"),
+        group(VBUF, units, "MN_switch ML7_switch"),
+        # detectors: high_ref between the two high_x units, low_diode between the two low_mirror units
+        group(VBUF, units, "A B A high_tail high_sink", {"A": "high_x", "B": "high_ref"}),
+        group(VBUF, units, "A B A", {"A": "low_mirror", "B": "low_diode"}),
+        group(VBUF, units, "low_idle low_inv_n low_buf_n high_idle high_inv_n"),
+        # the miller resistors are about as tall as the capacitors beside them
+        resistor(VBUF, units, "zero_p"),
+        capacitor(VBUF, units, "C1"),
+        capacitor(VBUF, units, "C2"),
+        resistor(VBUF, units, "zero_n"),
+    ]
+
+
+def vbuf_top(units):
+    # the pfets on VDD come first, so that their common n-well keeps clear of the wells on ps, gp and pr
+    return [
+        group(VBUF, units, "D A B B A D", {"A": "mirror_left", "B": "mirror_right"}),
+        group(VBUF, units, "A B B A", {"A": "cascode_tl", "B": "cascode_tr"}),
+        group(VBUF, units, "MP MH7"),
+        group(VBUF, units, "MP_switch MH7_switch"),
+        group(VBUF, units, "tail_p low_source replica_source"),
+        group(VBUF, units, "high_diode high_mirror"),
+        group(VBUF, units, "replica_mp precharge_gp_p"),
+        group(VBUF, units, "low_inv_p low_buf_p high_inv_p"),
+        # input pair below VLOW: ML1 and ML2 common-centroid, the handover split on both sides
+        group(VBUF, units, "D H H H H A B B A H H H H D", {"A": "ML1", "B": "ML2", "H": "handover"}),
+        group(VBUF, units, "float_p"),
+        group(VBUF, units, "replica_float_p"),
+    ]
+
+
 # assembly
 
 def row(parts, flip):
@@ -338,8 +463,11 @@ def channel(bottom, top, ports):
     for side, part in (("bottom", bottom), ("top", top)):
         for net, _, _ in part.exits:
             sides.setdefault(net, set()).add(side)
-    # nets of the top row alone take the upper tracks, those of the bottom row the lower ones
-    order = sorted(sides, key=lambda net: (sides[net] == {"bottom"}, sides[net] == {"bottom", "top"}, net))
+    # nets of the top row alone take the upper tracks, those of the bottom row the lower ones, and the
+    # joined nets the lowest
+    joined = [net for net in reversed(JOINED) if net in sides]
+    order = sorted(set(sides) - set(joined), key=lambda net: (sides[net] == {"bottom"}, sides[net] == {"bottom", "top"}, net))
+    order += joined
     base = um(bottom.extent().top) + 0.8
     tracks = {net: base + (len(order) - 1 - n) * STRAP_PITCH for n, net in enumerate(order)}
     top = top.moved(db.Trans(0, nm(base + len(order) * STRAP_PITCH + 0.6) - top.extent().bottom))
@@ -352,8 +480,10 @@ def channel(bottom, top, ports):
     exits = sorted(((side, *one) for side, part in (("bottom", bottom), ("top", top)) for one in part.exits),
                    key=lambda one: one[3].width())
     for side, net, layer, area in exits:
-        stub, track = (MET3 if side == "bottom" else MET4), tracks[net]
-        start = um(area.bottom) if layer == MET4 else um(area.center().y)
+        stub, track = (MET3 if side == "bottom" and layer != MET4 else MET4), tracks[net]
+        start = um(area.center().y)
+        if layer == MET4:
+            start = um(area.top if side == "bottom" else area.bottom)
         low, high = sorted((start, track))
         margin = 0.5 if layer == MET4 else 0.35
         x, last = um(area.left) + margin, um(area.right) - margin
@@ -374,9 +504,11 @@ def channel(bottom, top, ports):
         via(wires, x, track, MET2, stub)
         reach.setdefault(net, []).append(x)
 
+    wires.tracks = {}
     for net, y in tracks.items():
         xs = reach.get(net, [um(bottom.extent().left) + 1.0])
         wires.add(MET2, box(min(xs) - 0.5, y - STRAP / 2, max(xs) + 0.5, y + STRAP / 2))
+        wires.tracks[net] = (y, min(xs) - 0.5, max(xs) + 0.5)
         if net in ports:
             wires.labels.append((net, MET2, min(xs) - 0.3, y))
     wires.merge(bottom)
@@ -385,7 +517,7 @@ def channel(bottom, top, ports):
 
 
 def write(layout, name, block):
-    # one n-well under every pfet group, and one deep n-well, of one height, under the isolated p-wells
+    # one n-well under every pfet group on VDD, and one deep n-well, of one height, under the isolated p-wells
     rings = [(kind, area) for kind, area in block.rings if kind != "nwell"]
     wells = [area for kind, area in block.rings if kind == "nwell"]
     deep = sum((area for kind, area in rings if kind == "isolation"), db.Box())
@@ -405,26 +537,58 @@ def write(layout, name, block):
     return cell
 
 
+def block(layout, units, name, bottom, top, ports):
+    wires = channel(row(bottom(units), False), row(top(units), True), ports)
+    return write(layout, name, wires), wires.tracks
+
+
+def core(layout, cbuf, vbuf):
+    """cbuf and vbuf side by side, with the joined tracks in line and strapped across the gap."""
+    (left, left_tracks), (right, right_tracks) = cbuf, vbuf
+    dx = um(left.bbox().right - right.bbox().left) + GROUP_GAP
+    dy = left_tracks[JOINED[0]][0] - right_tracks[JOINED[0]][0]
+    cell = layout.create_cell("vcii")
+    cell.insert(db.CellInstArray(left.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(right.cell_index(), db.Trans(nm(dx), nm(dy))))
+    metal, text = layout.layer(*MET2), layout.layer(*LABEL[MET2])
+
+    for net in JOINED:
+        y, _, end = left_tracks[net]
+        cell.shapes(metal).insert(box(end - STRAP, y - STRAP / 2, right_tracks[net][1] + dx + STRAP, y + STRAP / 2))
+
+    # every port is labelled on a piece of its track drawn again in the top cell
+    places = {net: (start, y) for net, (y, start, _) in right_tracks.items() if net in VBUF_PORTS}
+    places = {net: (start + dx, y + dy) for net, (start, y) in places.items()}
+    places.update({net: (start, y) for net, (y, start, _) in left_tracks.items() if net in CBUF_PORTS})
+    for net, (x, y) in places.items():
+        cell.shapes(metal).insert(box(x, y - STRAP / 2, x + STRAP, y + STRAP / 2))
+        cell.shapes(text).insert(db.Text(net, nm(x + STRAP / 2), nm(y)))
+    return cell
+
+
+def save(layout, cell):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(str(OUT / f"{cell.name}.gds"), options)
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    generate(CBUF.values())
+    devices = list(CBUF.values()) + list(VBUF.values())
+    generate(devices)
     layout = db.Layout()
     layout.dbu = 0.001
     units = {}
-    for name in dict.fromkeys(map(unit_name, CBUF.values())):
+    for name in dict.fromkeys(map(unit_name, devices)):
         layout.read(str(OUT / f"{name}.gds"))
         units[name] = Unit(layout, layout.cell(name))
 
-    cbuf = write(layout, "cbuf", channel(row(cbuf_bottom(units), False), row(cbuf_top(units), True), CBUF_PORTS))
-    layout.write(str(OUT / "cbuf.gds"))
-
-    # the core holds cbuf alone until the follower is drawn
-    vcii = layout.create_cell("vcii")
-    vcii.insert(db.CellInstArray(cbuf.cell_index(), db.Trans()))
-    for label in cbuf.shapes(layout.layer(*LABEL[MET2])).each():
-        vcii.shapes(layout.layer(*LABEL[MET2])).insert(label.text)
-    layout.write(str(OUT / "vcii.gds"))
-    print(f"cbuf: {um(cbuf.bbox().width()):.2f} x {um(cbuf.bbox().height()):.2f} um")
+    cbuf = block(layout, units, "cbuf", cbuf_bottom, cbuf_top, CBUF_PORTS)
+    vbuf = block(layout, units, "vbuf", vbuf_bottom, vbuf_top, VBUF_PORTS)
+    vcii = core(layout, cbuf, vbuf)
+    for cell in (cbuf[0], vbuf[0], vcii):
+        save(layout, cell)
+        print(f"{cell.name}: {um(cell.bbox().width()):.2f} x {um(cell.bbox().height()):.2f} um")
 
 
 if __name__ == "__main__":

@@ -94,7 +94,7 @@ The tests of the measurement code:
     make test
 
 The conveyor core's layout, drawn into build/layout/ (doc/layout.rst describes it), and its
-picture doc/cbuf.png:
+picture doc/vcii.png:
 
     make layout
     make picture
