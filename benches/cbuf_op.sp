@@ -14,8 +14,8 @@ let worst_sat = 10
 * nodes that carry a gate or a drain
 set nodes = ( in x loop xdut.xcore.xcurrent.tail xdut.xcore.xcurrent.drain3 xdut.xcore.xcurrent.gate3 xdut.xcore.xcurrent.copy3 xdut.xcore.xcurrent.gate4 xdut.xcore.xcurrent.drain4 xdut.xcore.xcurrent.replica xdut.xcore.xcurrent.input6 xdut.xcore.xcurrent.gate6 xdut.xcore.xcurrent.stack1 xdut.xcore.xcurrent.stack2 )
 * every device below must stay saturated
-set nfets = ( xm1 xm2 xmtail xm3 xm4c xm4_1 xm4_2 xm4_3 xm4_4 xm8a xmi3a xmn3 xmn3f xmq1 xmq2 xm5 xm4r xm4rc xm8 xmi3 )
-set pfets = ( xmload xmp3a xmp3b xmp3c_1 xmp3c_2 xmpq xm6 xm7_1 xm7_2 xm7_3 xm7_4 )
+set nfets = ( xm1 xm2 xmtail xm3 xm4c xm4_1 xm4_2 xm4_3 xm4_4 xm8a xmi3a xmn3 xmn3f xmq1 xmq2 xm5 xm4r_1 xm4r_2 xm4rc xm8 xmi3 )
+set pfets = ( xmload xmp3a xmp3b xmp3c_1 xmp3c_2 xmpq xm6_1 xm6_2 xm7_1 xm7_2 xm7_3 xm7_4 )
 
 foreach case 0 0.5u 25u
   alter ipd dc = $case
