@@ -3,7 +3,7 @@ current buffer operating point in the channel at 0, 0.5 and 25 uA, with rail and
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP OUT VCM X tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X tia_open
 ipd VCM PDA dc 0
 
 .control
@@ -12,7 +12,7 @@ let worst_rail = 10
 let worst_sat = 10
 
 * nodes that carry a gate or a drain
-set nodes = ( in x loop xdut.xcore.xcurrent.tail xdut.xcore.xcurrent.drain3 xdut.xcore.xcurrent.gate3 xdut.xcore.xcurrent.copy3 xdut.xcore.xcurrent.gate4 xdut.xcore.xcurrent.drain4 xdut.xcore.xcurrent.replica xdut.xcore.xcurrent.input6 xdut.xcore.xcurrent.gate6 xdut.xcore.xcurrent.stack1 xdut.xcore.xcurrent.stack2 )
+set nodes = ( in x loop xdut.xcore.xcurrent.tail xdut.xcore.xcurrent.drain3 xdut.xcore.xcurrent.gate3 xdut.xcore.xcurrent.copy3 pull xdut.xcore.xcurrent.drain4 xdut.xcore.xcurrent.replica xdut.xcore.xcurrent.input6 xdut.xcore.xcurrent.gate6 xdut.xcore.xcurrent.stack1 xdut.xcore.xcurrent.stack2 )
 * every device below must stay saturated
 set nfets = ( xm1 xm2 xmtail xm3 xm4c xm4_1 xm4_2 xm4_3 xm4_4 xm8a xmi3a xmn3 xmn3f xmq1 xmq2 xm5 xm4r_1 xm4r_2 xm4rc xm8 xmi3 )
 set pfets = ( xmload xmp3a xmp3b xmp3c_1 xmp3c_2 xmpq xm6_1 xm6_2 xm7_1 xm7_2 xm7_3 xm7_4 )

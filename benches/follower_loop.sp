@@ -3,7 +3,7 @@ loop gain of the rail-to-rail follower, tian probe between Z and ZS, six operati
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP ZS VCM X tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL ZS VCM X tia_open
 ipd VCM PDA dc 0
 * bench current into x sets the operating point
 ix 0 X dc 0

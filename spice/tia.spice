@@ -1,4 +1,4 @@
-.subckt tia_open IN VCM OUT IREF EN HOLD DRIVE VDD VSS RGO RGI ZS VCMS X
+.subckt tia_open IN VCM OUT IREF EN HOLD DRIVE VDD VSS RGO RGI PGO PGI ZS VCMS X
 
 * logic input buffers
 xen_inv ENB EN VDD VSS logic_inverter
@@ -14,7 +14,7 @@ xladder VDD VSS EN_I ENB VHIGH MID VLOW ladder
 xmid VDD VSS MID VCM VCMS NB NC PB PC vcm
 
 * conveyor core
-xcore VDD VSS IN X OUT ZS RGO RGI VCM VHIGH VLOW DRIVE_I DRIVEB NB NC PB PC EN_I vcii
+xcore VDD VSS IN X OUT ZS RGO RGI PGO PGI VCM VHIGH VLOW DRIVE_I DRIVEB NB NC PB PC EN_I vcii
 
 * gain resistor, 85.6 um of 1.41 um res_high_po for 20 kohm at tt, wide and long for matching
 xgain X VCM VSS sky130_fd_pr__res_high_po_1p41 l=85.6
@@ -39,7 +39,7 @@ cw_drive_bar DRIVEB VSS 10f
 .ends tia_open
 
 .subckt tia IN VCM OUT IREF EN HOLD DRIVE VDD VSS
-xopen IN VCM OUT IREF EN HOLD DRIVE VDD VSS LOOP LOOP OUT VCM X tia_open
+xopen IN VCM OUT IREF EN HOLD DRIVE VDD VSS LOOP LOOP PULL PULL OUT VCM X tia_open
 .ends tia
 
 .subckt logic_inverter Y A VDD VSS
