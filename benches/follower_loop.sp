@@ -5,8 +5,11 @@ loop gain of the rail-to-rail follower, tian probe between Z and ZS, eight opera
 
 xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL ZS VCM X tia_open
 ipd VCM PDA dc 0
-* bench current into x sets the operating point
-ix 0 X dc 0
+* bench current from VCM into X sets the operating point
+* It returns to VCM through the gain resistor, as the photocurrent does, so the mid-rail driver carries
+* no net current. Drawn from ground instead, it loaded the driver with up to 40 uA at VDD - 0.2 V, where
+* the driver and the current buffer then rang near 13 MHz, a state the channel never reaches.
+ix VCM X dc 0
 
 vprobe ZS OUT dc 0 ac 0
 iprobe 0 ZS dc 0 ac 0

@@ -1,4 +1,4 @@
-loop gain of the current buffer at Y, error-amplifier loop dark and at 0.5 uA, class-AB loop at 25 uA
+loop gain of the current buffer at Y, error-amplifier loop at 0, 0.5 and 25 uA, class-AB loop at 25 uA
 .include $ROOT/spice/tia.spice
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
@@ -17,7 +17,7 @@ ipull 0 PGI dc 0 ac 0
 set num_threads=1
 
 * error-amplifier loop, between RGO and RGI
-foreach level 0 0.5u
+foreach level 0 0.5u 25u
   alter ipd dc = $level
   alter vprobe acmag = 1
   alter iprobe acmag = 0
@@ -40,12 +40,12 @@ alter ipd dc = 25u
 alter vpull acmag = 1
 alter ipull acmag = 0
 ac dec 40 100 10g
-wrdata rgc_loop_voltage_25u.txt v(PGI) i(vpull)
+wrdata class_ab_loop_voltage_25u.txt v(PGI) i(vpull)
 destroy all
 alter vpull acmag = 0
 alter ipull acmag = 1
 ac dec 40 100 10g
-wrdata rgc_loop_current_25u.txt v(PGI) i(vpull)
+wrdata class_ab_loop_current_25u.txt v(PGI) i(vpull)
 destroy all
 .endc
 .end

@@ -53,7 +53,7 @@ def tz_ac(folder):
     emit("peaking_db", highest)
 
 
-def worst_margin(folder, prefix, points):
+def worst_margin(folder, prefix, points, label="pm", total=True):
     worst = None
     for point in points:
         voltage_run = read_columns(folder / f"{prefix}_voltage_{point}.txt", ["sense", "probe"])
@@ -64,13 +64,18 @@ def worst_margin(folder, prefix, points):
         loop = analysis.tian_loop_gain(voltage_run["sense"], -voltage_run["probe"],
                                        current_run["sense"], -current_run["probe"])
         margin = analysis.phase_margin(voltage_run["scale"], loop)
-        emit(f"pm_{point}_deg".replace(".", "p"), margin)
+        emit(f"{label}_{point}_deg".replace(".", "p"), margin)
         worst = margin if worst is None else min(worst, margin)
-    emit("pm_deg", worst)
+    if total:
+        emit("pm_deg", worst)
+    return worst
 
 
 def rgc_loop(folder):
-    worst_margin(folder, "rgc_loop", ("0", "0.5u", "25u"))
+    error_loop = worst_margin(folder, "rgc_loop", ("0", "0.5u", "25u"), total=False)
+    # the class-ab loop at the pull-down gate bypasses RGO and RGI, so it is probed apart
+    class_ab_loop = worst_margin(folder, "class_ab_loop", ("25u",), label="class_ab_pm", total=False)
+    emit("pm_deg", min(error_loop, class_ab_loop))
 
 
 def follower_loop(folder):

@@ -64,6 +64,28 @@ def test_worst_margin_picks_the_lower_in_either_order(tmp_path, capsys, order):
     assert float(printed["pm_deg"]) < min(float(printed["pm_a_deg"]), float(printed["pm_b_deg"])) + 1e-6
 
 
+@pytest.mark.parametrize("class_ab_pole, error_pole", [(1e7, 3e7), (3e7, 1e7)])
+def test_rgc_loop_takes_the_worse_of_both_probes(tmp_path, capsys, class_ab_pole, error_pole):
+    frequency = np.logspace(1, 10, 901)
+    for point in ("0", "0.5u", "25u"):
+        write_probe_files(tmp_path, "rgc_loop", point, synthetic_loop(frequency, error_pole), frequency)
+    write_probe_files(tmp_path, "class_ab_loop", "25u", synthetic_loop(frequency, class_ab_pole), frequency)
+    post.rgc_loop(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    low = analysis.phase_margin(frequency, 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e7)))
+    assert float(printed["pm_deg"]) == pytest.approx(low, abs=0.2)
+    assert float(printed["class_ab_pm_25u_deg"]) > float(printed["pm_25u_deg"]) if class_ab_pole > error_pole \
+        else float(printed["class_ab_pm_25u_deg"]) < float(printed["pm_25u_deg"])
+
+
+def test_rgc_loop_fails_without_the_class_ab_probe(tmp_path):
+    frequency = np.logspace(1, 10, 91)
+    for point in ("0", "0.5u", "25u"):
+        write_probe_files(tmp_path, "rgc_loop", point, synthetic_loop(frequency, 1e7), frequency)
+    with pytest.raises(MeasureError):
+        post.rgc_loop(tmp_path)
+
+
 def test_worst_margin_fails_on_missing_run(tmp_path):
     frequency = np.logspace(1, 10, 91)
     write_probe_files(tmp_path, "loop", "a", synthetic_loop(frequency, 1e7), frequency)
