@@ -9,7 +9,4 @@ xcurrent VDD VSS Y X VCM RGO RGI PGO PGI NB NC PB PC EN cbuf
 * follower, x to z
 xfollower VDD VSS X Z ZS VHIGH VLOW DRIVE DRIVEB NB NC PB PC vbuf
 
-* wiring between the halves
-cw_x X VSS 20f
-cw_z Z VSS 20f
 .ends vcii
