@@ -35,7 +35,9 @@ def tz_dc(folder):
     # the follower hands Z to MH7 at VHIGH, inside the fit
     vhigh = float(np.median(data["vhigh"]))
     emit("vhigh_v", vhigh)
-    emit("vhigh_step_mv", 1e3 * analysis.step_across(data["x"], data["out"] - data["x"], vhigh, 0.15))
+    step = 1e3 * analysis.step_across(data["x"], data["out"] - data["x"], vhigh, 0.15)
+    emit("vhigh_step_mv", abs(step))
+    emit("vhigh_step_signed_mv", step)
 
 
 def tz_ac(folder):

@@ -136,7 +136,8 @@ def test_tz_dc_reads_the_step_of_z_minus_x_at_vhigh(tmp_path, capsys, step):
     post.tz_dc(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vhigh_v"]) == pytest.approx(1.125)
-    assert float(printed["vhigh_step_mv"]) == pytest.approx(1e3 * step, abs=1e-6)
+    assert float(printed["vhigh_step_signed_mv"]) == pytest.approx(1e3 * step, abs=1e-6)
+    assert float(printed["vhigh_step_mv"]) == pytest.approx(1e3 * abs(step), abs=1e-6)
 
 
 def test_tz_dc_refuses_vhigh_outside_the_sweep(tmp_path):
