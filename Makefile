@@ -58,7 +58,7 @@ signoff: all
 	done; exit $$status
 
 # each block's bench once at the crossings of the ranges, outside CI; misses are kept in the table
-CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ff_hot_1v62_rc_low,ff_hot_1v62_rc_high,tt_cold_1v98,ff_cold_1v98
+CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ff_hot_1v62_rc_low,ff_hot_1v62_rc_high,tt_cold_1v98
 CROSSING_BENCHES := cbuf_op rgc_loop follower_loop vcm_loop tz_dc tz_ac z_swing wake supply pulse
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \

@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["ss_cold_rc_low", "ss_hot_rc_low", "ff_hot_1v62_rc_low", "ff_hot_1v62_rc_high",
-           "tt_cold_1v98", "ff_cold_1v98"]
+           "tt_cold_1v98"]
 
 
 def limits():

@@ -4,8 +4,8 @@
 * VLOW sits inside the overlap of the follower's input pairs, 0.62 to 0.95 V at ss_cold and 1.62 V
 XRA VLOW BOT VSS sky130_fd_pr__res_high_po_0p35 l=151.8 $ 33 units, vlow near 0.46 vdd
 XRB MID VLOW VSS sky130_fd_pr__res_high_po_0p35 l=13.8 $ 3 units
-XRC VHIGH MID VSS sky130_fd_pr__res_high_po_0p35 l=41.4 $ 9 units, vhigh near 0.625 vdd, 0.12 V under z at 20 uA at ff_hot
-XRD TOP VHIGH VSS sky130_fd_pr__res_high_po_0p35 l=124.2 $ 27 units
+XRC VHIGH MID VSS sky130_fd_pr__res_high_po_0p35 l=32.2 $ 7 units, vhigh near 0.6 vdd, 0.13 V under z at 20 uA at ff, 1.98 V, -20 C
+XRD TOP VHIGH VSS sky130_fd_pr__res_high_po_0p35 l=133.4 $ 29 units
 
 * switches
 * one at each end, sized for equal on-resistance, so mid stays at VDD/2 to within the difference

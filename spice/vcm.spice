@@ -21,11 +21,12 @@ XMND B B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMN VCMO B VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twelve times xmnd, sinks 30 uA from one unit
 
 * compensation
-* xcr shorts xrz above about 20 MHz, so the zero adds lead near the load resonance at 5 MHz
-* and the loop gain still falls below unity before the 50 MHz poles
-XCC VCMO CCX sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ miller, about 0.47 pF, crossover 7 to 13 MHz
+* xcr shorts xrz above about 30 MHz, so the zero adds lead up to the crossover, which sits above the
+* channel's own resonance near 9 MHz at full scale, and the loop gain still falls below unity before the
+* 50 MHz poles
+XCC VCMO CCX sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ miller, about 0.6 pF, crossover near 12 MHz
 XRZ CCX A VSS sky130_fd_pr__res_high_po_0p35 l=35 $ about 36 kohm at tt
-XCR CCX A sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.26 pF
+XCR CCX A sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.14 pF, shorts xrz above about 30 MHz so the lead reaches the crossover at 1.98 V and -20 C
 
 * power-down detector
 XMSP S PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, holds s high in use
