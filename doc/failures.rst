@@ -136,3 +136,14 @@ the schematic, although its wiring added only 963 fF. The drawn fingers fall in 
 than the schematic's single wide devices. With the drawn finger counts as nf in the schematic, the
 schematic reproduced the extracted figure within 0.01 %, so every device of the core now carries its
 drawn nf.
+
+Mid-rail driver and VHIGH at 1.98 V and -20 C
+---------------------------------------------
+
+The first run of each block's bench at the crossings of the ranges, on the schematic with the
+damped current buffer, read 42.1 degrees in vcm_loop at ff, 1.98 V, -20 C and 45.0 degrees at tt
+there, both at 25 uA, and the 20 uA pulse sample only 0.092 V above VHIGH at ff, 1.98 V, -20 C. The
+channel's load on VCM has a resonance near 9 MHz at full scale, and the driver crossed over above it
+with its zero resistor already bypassed. The driver's Miller capacitor grew from 0.47 to 0.6 pF and
+its bypass capacitor shrank from 0.26 to 0.14 pF, which gave 58.3 degrees there, and VHIGH moved
+from 0.625 to 0.6 VDD, which gave 0.146 V. That crossing is now the sign-off corner ff_cold.
