@@ -5,7 +5,8 @@ The plan was read for faults before any design work, by readers who had only the
 the plan. Each finding below gives the failing case, its severity, the fix that the plan took or the
 reason for none, and the test or run that covers it. A second reading of the plan against the
 specification added three cases (S1 to S3). The first transistor-level cut then showed three of the
-planned fixes to be wrong or unworkable (F1 to F3).
+planned fixes to be wrong or unworkable (F1 to F3). A review of that cut found four faults (V1 to V4),
+and the change of the follower that V1 asked for was read once more for faults (W1 to W4).
 
 Findings on the plan
 --------------------
@@ -30,8 +31,8 @@ Findings on the plan
    * - R2
      - The follower has a dead band at ss_cold between the NMOS and PMOS input ranges.
      - serious
-     - Neighbouring input paths overlap by 0.1 V or more at every corner. The handover is not at VLOW
-       (F2).
+     - Neighbouring input paths overlap by 0.1 V or more at every corner. VLOW lies inside the overlap
+       and the handover is at VLOW (V1).
      - z_swing at every corner, whose post script requires alpha >= 0.95 continuously from VCM, and the
        unit case ``test_alpha_range_stops_at_a_dip``.
    * - R3
@@ -58,8 +59,8 @@ Findings on the plan
    * - R6
      - The regulated common-gate loop had about 17 degrees of margin with 10 pF on Y.
      - blocking
-     - A compensation capacitor on RGO (0.9 pF).
-     - rgc_loop at 0, 0.5 and 25 uA at every corner.
+     - A compensation capacitor on RGO, 1.8 pF returned to VCM since V2.
+     - rgc_loop at 0, 0.5 and 25 uA at every corner, with the class-AB loop at 25 uA since V2.
    * - R7
      - Mirror inputs with drains a fixed 0.25 V from the rail put beta 1.2 % high at ff_hot.
      - serious
@@ -81,8 +82,9 @@ Findings on the plan
    * - R10
      - follower_loop never tested full scale, where MH7 works as a common-source stage with gain.
      - serious
-     - Miller capacitors with series resistors across MH7 and ML7. The bench runs six points.
-     - follower_loop, the worst of six points at every corner.
+     - Miller capacitors with series resistors from the output gates to Z, across the class-AB pair
+       and the rail devices MH7 and ML7. The bench runs eight points since V1.
+     - follower_loop, the worst of eight points at every corner.
    * - R11
      - Dividing by a copy of the gain resistor adds that copy's mismatch.
      - serious
@@ -156,10 +158,10 @@ Findings of the first cut
        p-well keeps half its tail current at ss_cold (about 0.6 V in block runs of the follower's
        schematic). An input handover at VLOW cannot lie inside the overlap there.
      - serious
-     - The handover of the follower's input pairs sits at a reference that tracks the NMOS pair's
-       gate-source voltage, and the class-AB output hands the load to MH7 or ML7 alone away from
-       mid-rail. The follower does not use VHIGH and VLOW, and the pending list carries this.
-     - block runs of vbuf at four corners, and z_swing and follower_loop on the channel.
+     - First a handover at a reference that tracked the NMOS pair, with VHIGH and VLOW unused.
+       Superseded by V1: the ladder's ratios are the design's own, and VLOW now sits at 0.46 VDD,
+       inside the overlap of the two pairs.
+     - z_swing and follower_loop on the channel at every corner.
    * - F3
      - A follower cannot hold the mirror input's drain at VCM + 0.3 V with a PMOS gate near 0.4 V at
        ss_cold. It holds it about 0.35 V below VDD instead, VCM + 0.41 V at ss_cold and VCM + 0.70 V at
@@ -168,3 +170,78 @@ Findings of the first cut
      - None beyond a replica cascode run at half density, which centres the slope. The fit is exact
        to first order with the input's drain at X's full-scale level.
      - tz_dc at every corner prints beta.
+
+Review of the first cut and of the follower change
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The follower handed its input over at an inner reference, and VHIGH and VLOW reached no device,
+       while the specification has it switch at VHIGH and VLOW.
+     - serious
+     - The PMOS pair takes the input below VLOW through a handover device whose gate is VLOW, and two
+       detectors add the rail devices to the class-AB output: ML7 below VLOW and MH7 above VHIGH. The
+       ladder sets VLOW at 0.46 VDD and VHIGH at 0.6 VDD. W1 to W3 below shaped the change.
+     - follower_loop at eight points, one either side of each threshold, and z_swing, at every
+       corner. A DC sweep of the follower on the schematic trips each detector within 30 mV of its
+       tap at four corners and 1.62 V.
+   * - V2
+     - A 20 uA step overshot 26 % at tt and 33 % at ff, 1.62 V, 85 C, and tz_ac peaked up to 4.8 dB,
+       while every loop probe read 52 degrees or more.
+     - serious
+     - Two causes. The Y node has a closed-loop zero below its natural frequency, damped by a larger
+       compensation capacitor. That capacitor returned to VSS, so VCM ripple entered Y through the
+       photodiode and rang with the mid-rail driver near 7 MHz; it now returns to VCM. The class-AB
+       loop at Y, gain near 7 at full scale, bypassed the probe: it is opened at PGO and PGI and
+       probed at 25 uA, with 1.2 pF on XCF.
+     - The row tz_peaking (2.3 dB) at every corner, rgc_loop with the class-AB point, and pulse's
+       overshoot_pct.
+   * - V3
+     - follower_loop read -64 degrees at VDD - 0.2 V at ff, 1.62 V, 85 C and 38.9 degrees at tt, 1.98
+       V, -20 C, while steps there settled without ringing.
+     - serious
+     - The bench was wrong. Its level current came from ground and loaded the mid-rail driver with up
+       to 40 uA, a state the channel never reaches, and the driver and the current buffer rang there
+       near 13 MHz. The level current now flows from VCM into X, as the photocurrent returns.
+     - follower_loop at every corner and in make crossings.
+   * - V4
+     - Input noise was 12.6 nA against the 6 nA stretch row, with no breakdown.
+     - minor
+     - benches/noise_breakdown.sp prints each device's share. The M4 replica is two units, and the
+       copy of the M3 current is degenerated, which took 2.7 nA off at tt. The stretch row is still
+       missed and stands in the pending list with its breakdown.
+     - noise and noise_breakdown at tt.
+   * - W1
+     - The source paper's mid-range follower stacks an NMOS and a PMOS gate-source voltage and has no
+       headroom at ss, -20 C, 1.62 V.
+     - blocking
+     - One input polarity in the middle: an isolated NMOS pair closed from ZS drives a class-AB
+       output. VLOW lies inside the overlap of the two pairs (0.62 to 0.95 V at ss_cold, 1.62 V), 0.12
+       V or more from each end, and below VCM.
+     - z_swing at every corner and in make crossings.
+   * - W2
+     - An offset step at VHIGH landed inside the fit and moved the slope by 0.26 % per mV.
+     - serious
+     - The input pair does not change at VHIGH, only the output device, and Z at 20 uA clears VHIGH by
+       0.1 V or more.
+     - tz_dc prints the step of Z - X 0.15 V either side of VHIGH, held to 3 mV by the rows
+       follower_handover_step (every corner) and follower_handover_step_mismatch (20 samples). pulse
+       prints vhigh_clearance_v, held to 0.1 V by the row pulse_clear_of_vhigh.
+   * - W3
+     - The slope budget assumed alpha of 0.995, which only the loop from ZS gives.
+     - serious
+     - The loop from ZS is closed in every region, with that region's own pair as its input.
+     - tz_dc prints alpha at every corner.
+   * - W4
+     - The core's configuration of kind analog included limits that were not locked.
+     - minor
+     - The core's limits were locked before the layout.
+     - signoff lock, and signoff run on signoff/vcii.toml.
