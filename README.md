@@ -3,15 +3,17 @@
 baftia-wake is a 20 kΩ transimpedance channel in SKY130 for the photodiode of a wrist-worn heart-rate
 and SpO2 chip. It is a second-generation voltage conveyor (VCII) closed as a transimpedance amplifier:
 photocurrent enters the low-impedance Y terminal, a class-AB regulated common-gate current buffer copies
-it out of X into a res_high_po gain resistor, and a rail-to-rail follower drives Z. The channel sleeps
-between LED pulses and wakes from full power-down under a small sequencer that holds Z at mid-rail for
-a pin-set count of 8 MHz clock cycles.
+it out of X into a res_high_po gain resistor, and a rail-to-rail follower drives Z. The follower is
+closed from ZS in every region. An isolated NMOS pair drives a class-AB output between the ladder's taps,
+the rail device MH7 joins the output above VHIGH, and below VLOW a PMOS pair takes the input and ML7
+joins the output. The channel sleeps between LED pulses and wakes from full power-down under a small
+sequencer that holds Z at mid-rail for a pin-set count of 8 MHz clock cycles.
 
 ```
- IN (Y) --[ cbuf: class-AB regulated CG ]--X--+--[ vbuf: RtR follower, loop from ZS ]--+-- OUT (Z)
- PD anode    RGO/RGI loop break            R_G 20k     Z/ZS loop break                 |  10k || 10p
-             |                              |  HOLD switch X-VCM                       |  to board
- PD cathode -+------ VCM -------------------+                                             mid-rail
+ IN (Y) --[ cbuf: class-AB regulated CG ]--X--+--[ vbuf: follower, switched at VHIGH/VLOW ]--+-- OUT (Z)
+ PD anode    RGO/RGI, PGO/PGI loop breaks  R_G 20k     Z/ZS loop break                        |  10k || 10p
+             |                              |  HOLD switch X-VCM                              |  to board
+ PD cathode -+------ VCM -------------------+                                                    mid-rail
                       |
               [ vcm: unity-gain driver, VCMO/VCMS loop break ]
                       |
