@@ -30,17 +30,12 @@ test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # the conveyor core, with cbuf and vbuf also written as cells of their own
-layout: build/layout/vcii.gds build/layout/vcii_lvs.spice
+layout: build/layout/vcii.gds
 
 build/layout/vcii.gds: layout/vcii.py
 	$(PYTHON_EXE) layout/vcii.py
 
 build/layout/cbuf.gds build/layout/vbuf.gds: build/layout/vcii.gds
-
-# the core's schematic for LVS, which refuses the estimated wire loads as ideal elements
-build/layout/vcii_lvs.spice: spice/cbuf.spice spice/vbuf.spice spice/vcii.spice
-	mkdir -p build/layout
-	cat $^ | grep -v -E '^(C?cw_|\.include)' > $@
 
 picture: doc/vcii.png
 

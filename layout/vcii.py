@@ -11,12 +11,12 @@ OUT = ROOT / "build" / "layout"
 
 Mos = namedtuple("Mos", "model nets w l nf units")
 Mim = namedtuple("Mim", "nets w l")
-Res = namedtuple("Res", "nets l")
+Res = namedtuple("Res", "nets w l")
 
 # cbuf devices: nets as in spice/cbuf.spice (drain gate source body for a transistor, top plate first
 # for a capacitor), then sizes in um; a transistor has finger width and length, fingers per unit and
-# units, so w x nf x units is the schematic's width, and M4, M7 and MP3C stand for their numbered units;
-# a res_high_po_0p35 has its length
+# units, so w x nf x units is the schematic's width, and M4, M4R, M6, M7 and MP3C stand for their
+# numbered units; a res_high_po has its width and length
 CBUF = {
     "M1": Mos("nfet", "RGO Y tail tail", 5, 0.5, 2, 4),
     "M2": Mos("nfet", "VDD VCM tail tail", 5, 0.5, 2, 4),
@@ -24,31 +24,35 @@ CBUF = {
     "MLOAD": Mos("pfet", "RGO PB VDD VDD", 4, 4, 2, 1),
     "M3": Mos("nfet", "drain3 RGI Y Y", 5, 0.5, 20, 1),
     "M4C": Mos("nfet", "Y NC drain4 VSS", 5, 1, 8, 1),
-    "M4": Mos("nfet", "drain4 gate4 VSS VSS", 5, 1, 4, 4),
+    "M4": Mos("nfet", "drain4 PGI VSS VSS", 5, 1, 4, 4),
     "MP3A": Mos("pfet", "drain3 gate3 VDD VDD", 4, 2, 1, 1),
     "MP3B": Mos("pfet", "drain3 gate3 VDD VDD", 4, 2, 1, 1),
-    "M8A": Mos("nfet", "VDD drain3 gate3 gate3", 2, 2, 1, 1),
+    "M8A": Mos("nfet", "VDD drain3 gate3 gate3", 4, 2, 2, 1),
     "MI3A": Mos("nfet", "gate3 NB VSS VSS", 4, 2, 1, 1),
     "MP3C": Mos("pfet", "copy3 gate3 VDD VDD", 4, 2, 1, 2),
-    "MN3": Mos("nfet", "copy3 copy3 VSS VSS", 4, 2, 1, 2),
-    "MN3F": Mos("nfet", "gate4 copy3 VSS VSS", 4, 2, 1, 2),
+    "MN3": Mos("nfet", "copy3 copy3 source3 VSS", 4, 2, 1, 2),
+    "MN3F": Mos("nfet", "PGO copy3 source3f VSS", 4, 2, 1, 2),
     "MPQ": Mos("pfet", "stack2 PB VDD VDD", 4, 2, 2, 1),
     "MQ1": Mos("nfet", "stack1 stack1 VSS VSS", 3.5, 0.5, 2, 1),
     "MQ2": Mos("nfet", "stack2 stack2 stack1 VSS", 3.5, 0.5, 2, 1),
-    "M5": Mos("nfet", "X stack2 gate4 VSS", 4.5, 0.5, 2, 1),
-    "M4R": Mos("nfet", "replica gate4 VSS VSS", 5, 1, 4, 1),
-    "M4RC": Mos("nfet", "input6 NC replica VSS", 5, 1, 4, 1),
-    "M6": Mos("pfet", "input6 gate6 VDD VDD", 5, 2, 2, 1),
+    "M5": Mos("nfet", "X stack2 PGO VSS", 4.5, 0.5, 2, 1),
+    "M4R": Mos("nfet", "replica PGI VSS VSS", 5, 1, 4, 2),
+    "M4RC": Mos("nfet", "input6 NC replica VSS", 5, 1, 8, 1),
+    "M6": Mos("pfet", "input6 gate6 VDD VDD", 5, 2, 2, 2),
     "M7": Mos("pfet", "X gate6 VDD VDD", 5, 2, 2, 4),
-    "M8": Mos("nfet", "VDD input6 gate6 gate6", 4, 2, 1, 1),
+    "M8": Mos("nfet", "VDD input6 gate6 gate6", 4, 2, 2, 1),
     "MI3": Mos("nfet", "gate6 NB VSS VSS", 4, 2, 2, 1),
     "MPD3": Mos("pfet", "gate3 EN VDD VDD", 0.42, 0.5, 1, 1),
     "MPD6": Mos("pfet", "gate6 EN VDD VDD", 0.42, 0.5, 1, 1),
-    "XCC": Mim("RGO VSS", 21, 21),
-    "XCF": Mim("Y gate4", 16, 16),
-    "XCA": Mim("input6 VSS", 26, 26),
+    "RN3": Res("source3 VSS", 0.69, 43),
+    "RN3F": Res("source3f VSS", 0.69, 43),
+    "XCC": Mim("RGO VCM", 30, 30),
+    "XCF": Mim("Y PGI", 24, 24),
+    "XCA_1": Mim("input6 VSS", 28, 28),
+    "XCA_2": Mim("input6 VSS", 28, 28),
+    "XCD3": Mim("drain3 VSS", 5, 5),
 }
-CBUF_PORTS = "VDD VSS Y X VCM RGO RGI NB NC PB PC EN".split()
+CBUF_PORTS = "VDD VSS Y X VCM RGO RGI PGO PGI NB NC PB PC EN".split()
 
 # vbuf devices, in the same form; a device under l = 0.26 um is drawn as single fingers, because the
 # generator staggers the gate contacts of a multi-finger one to both ends, where the straps run
@@ -108,8 +112,8 @@ VBUF = {
     "precharge_gn": Mos("nfet", "gn DRIVEB nr VSS", 1, 0.15, 1, 1),
     "C1": Mim("gp miller_p", 20, 20),
     "C2": Mim("gn miller_n", 20, 20),
-    "zero_p": Res("miller_p Z", 20),
-    "zero_n": Res("miller_n Z", 20),
+    "zero_p": Res("miller_p Z", 0.35, 20),
+    "zero_n": Res("miller_n Z", 0.35, 20),
 }
 VBUF_PORTS = "VDD VSS X Z ZS VHIGH VLOW DRIVE DRIVEB NB NC PB PC".split()
 
@@ -122,8 +126,13 @@ JOINED = "VSS X VDD NB NC PB PC".split()
 TAPS = {"VHIGH", "VLOW"}
 SWINGING = {"X", "Z", "ZS"}
 
+# The tracks that both rows of cbuf use take this order, so that copy3, a node of the class-AB loop, has
+# only VCM and input6 (3.2 pF to VSS) beside it. On the extracted core a coupling from copy3 to drain3
+# or to stack2 (the gate of M5) costs about a degree of that loop's margin for every 5 fF.
+LOOP_TRACKS = "PGI RGO Y VCM copy3 input6 drain3 gate3 gate6 stack2".split()
+
 # layers
-NWELL, DNWELL, DIFFUSION = (64, 20), (64, 18), (65, 20)
+NWELL, DNWELL, DIFFUSION, POLY, PSDM = (64, 20), (64, 18), (65, 20), (66, 20), (94, 20)
 MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 METALS = [MET1, MET2, MET3, MET4]
 CUTS = {MET1: (VIA1, 0.15), MET2: (VIA2, 0.2), MET3: (VIA3, 0.2)}
@@ -159,7 +168,7 @@ def unit_name(device):
     if isinstance(device, Mim):
         return f"mim_{device.w:g}x{device.l:g}".replace(".", "p")
     if isinstance(device, Res):
-        return f"res_l{device.l:g}".replace(".", "p")
+        return f"res_w{device.w:g}_l{device.l:g}".replace(".", "p")
     return f"{device.model}_w{device.w:g}_l{device.l:g}_nf{device.nf}".replace(".", "p")
 
 
@@ -183,7 +192,7 @@ def generate(devices):
         if isinstance(device, Mim):
             kind, params = "cap_mim_m3_1", f"w {device.w} l {device.l}"
         elif isinstance(device, Res):
-            kind, params = "res_high_po_0p35", f"l {device.l} guard 0"
+            kind, params = f"res_high_po_{device.w:.2f}".replace(".", "p"), f"l {device.l} guard 0"
         else:
             # gate contacts on one side only, the channel's; the source and drain straps take the other
             kind, params = f"{device.model}_01v8", f"w {device.w} l {device.l} nf {device.nf} guard 0 topc 1 botc 0"
@@ -287,7 +296,7 @@ def strap(part, net, y, left, right, ends):
         via(part, centre, y, MET1, MET2)
 
 
-def group(table, units, pattern, letters=None):
+def group(table, units, pattern, letters=None, source_between=False):
     """Units in a row inside one ring, e.g. 'D A B B A D' with {'A': 'M1', 'B': 'M2'}; D is a dummy, tied to the source."""
     part, letters = Part(), letters or {}
     names = [letters.get(letter, letter) for letter in pattern.split()]
@@ -318,7 +327,11 @@ def group(table, units, pattern, letters=None):
 
     # source and drain straps below the diffusion, gate straps above the pads
     bottom = min(um(one.bottom) for _, one in stripes)
-    for n, net in enumerate(dict.fromkeys(net for net, _ in stripes)):
+    order = list(dict.fromkeys(net for net, _ in stripes))
+    if source_between:
+        order.remove(source)
+        order.insert(1, source)
+    for n, net in enumerate(order):
         strap(part, net, bottom - 0.45 - n * STRAP_PITCH, left, right, [one for other, one in stripes if other == net])
     top = max(um(one.top) for _, one in gates)
     order = sorted(dict.fromkeys(net for net, _ in gates), key=lambda net: (net not in TAPS) + (net in SWINGING))
@@ -363,35 +376,59 @@ def resistor(table, units, name):
     return part
 
 
+def resistor_pair(table, units, names):
+    """Two matched res_high_po bars turned along the row, at the generator's own bar spacing, in one p-tap ring."""
+    part, implant = Part(), db.Box()
+    for n, name in enumerate(names):
+        unit = units[unit_name(table[name])]
+        layout = unit.cell.layout()
+        poly = db.Region(unit.cell.begin_shapes_rec(layout.layer(*POLY))).bbox()
+        move = db.Trans(0, nm(n * (table[name].w + 0.48))) * db.Trans(db.Trans.R90, -poly.center().x, 0)
+        part.instances.append((unit.cell, move))
+        implant += move * db.Region(unit.cell.begin_shapes_rec(layout.layer(*PSDM))).bbox()
+        for net, head in zip(table[name].nets.split(), unit.heads):
+            part.exits.append((net, MET1, move * head))
+    # one p+ implant over both bars, which the generator also draws for a pair; apart they are too close
+    part.add(PSDM, implant)
+    inner = part.extent().enlarged(nm(RING_MARGIN), nm(RING_MARGIN))
+    part.rings.append(("ptap", inner))
+    ring_strip(part, "VSS", inner)
+    return part
+
+
 # cbuf placement
 
 def cbuf_bottom(units):
     return [
+        group(CBUF, units, "MTAIL"),
         # error pair, interdigitated and common-centroid in its own p-well on tail
         group(CBUF, units, "D A B B A A B B A D", {"A": "M1", "B": "M2"}),
         group(CBUF, units, "M3"),
         group(CBUF, units, "M8A"),
         group(CBUF, units, "M8"),
-        # sink side of the X mirror: M4R at the centre of the four M4 units
-        group(CBUF, units, "D A A R A A D", {"A": "M4", "R": "M4R"}),
-        group(CBUF, units, "M4C M4RC"),
         group(CBUF, units, "D A B B A D", {"A": "MN3", "B": "MN3F"}),
         group(CBUF, units, "MQ1 MQ2 M5"),
-        group(CBUF, units, "MTAIL MI3A MI3"),
+        group(CBUF, units, "MI3A MI3"),
+        resistor_pair(CBUF, units, ["RN3", "RN3F"]),
+        # sink side of the X mirror: the two M4R units at the centre of the four M4 units
+        group(CBUF, units, "D A A R R A A D", {"A": "M4", "R": "M4R"}),
+        group(CBUF, units, "M4C M4RC"),
     ]
 
 
 def cbuf_top(units):
     return [
-        # source side of the X mirror: M6 at the centre of the four M7 units
-        group(CBUF, units, "D B B A B B D", {"A": "M6", "B": "M7"}),
-        # the M3 copy: MP3A and MP3B between the two MP3C units
-        group(CBUF, units, "D C A B C D", {"A": "MP3A", "B": "MP3B", "C": "MP3C"}),
-        group(CBUF, units, "MLOAD MPQ"),
-        group(CBUF, units, "MPD3 MPD6"),
-        capacitor(CBUF, units, "XCA"),
         capacitor(CBUF, units, "XCC"),
+        group(CBUF, units, "MLOAD MPQ"),
+        capacitor(CBUF, units, "XCD3"),
+        # the M3 copy: MP3A and MP3B between the two MP3C units, and the VDD strap between copy3 and drain3
+        group(CBUF, units, "D C A B C D", {"A": "MP3A", "B": "MP3B", "C": "MP3C"}, source_between=True),
+        group(CBUF, units, "MPD3 MPD6"),
+        # source side of the X mirror: the two M6 units at the centre of the four M7 units
+        group(CBUF, units, "D B B A A B B D", {"A": "M6", "B": "M7"}),
         capacitor(CBUF, units, "XCF"),
+        capacitor(CBUF, units, "XCA_1"),
+        capacitor(CBUF, units, "XCA_2"),
     ]
 
 
@@ -466,7 +503,8 @@ def channel(bottom, top, ports):
     # nets of the top row alone take the upper tracks, those of the bottom row the lower ones, and the
     # joined nets the lowest
     joined = [net for net in reversed(JOINED) if net in sides]
-    order = sorted(set(sides) - set(joined), key=lambda net: (sides[net] == {"bottom"}, sides[net] == {"bottom", "top"}, net))
+    order = sorted(set(sides) - set(joined), key=lambda net: (sides[net] == {"bottom"}, sides[net] == {"bottom", "top"},
+                                                            LOOP_TRACKS.index(net) if net in LOOP_TRACKS else -1, net))
     order += joined
     base = um(bottom.extent().top) + 0.8
     tracks = {net: base + (len(order) - 1 - n) * STRAP_PITCH for n, net in enumerate(order)}
