@@ -3,16 +3,15 @@ Layout of the conveyor core
 
 The conveyor core ``vcii`` is drawn by ``layout/vcii.py`` (``make layout``). Magic's own sky130A
 generators draw every device: ``sky130::sky130_fd_pr__nfet_01v8_draw``, ``..._pfet_01v8_draw``,
-``..._cap_mim_m3_1_draw`` and ``..._res_high_po_0p35_draw``, one GDS file for each distinct unit in
-``build/layout/``. The tap rings, the n-wells and the deep n-wells come from the same toolkit
-(``subconn_guard_draw``, ``guard_ring_draw``, ``deep_nwell_draw`` and painted n-well), drawn in one
-cell for each block so that Magic merges the rings that meet. klayout.db places the units and draws
-the wiring. The sizes of every device sit in two tables at the top of the script, ``CBUF`` and
-``VBUF``, one line a device, and each row of a block is one short function.
+``..._cap_mim_m3_1_draw``, ``..._res_high_po_0p35_draw`` and ``..._res_high_po_0p69_draw``, one GDS
+file for each distinct unit in ``build/layout/``. The tap rings, the n-wells and the deep n-wells come
+from the same toolkit (``subconn_guard_draw``, ``guard_ring_draw``, ``deep_nwell_draw`` and painted
+n-well), drawn in one cell for each block so that Magic merges the rings that meet. klayout.db places
+the units and draws the wiring. The sizes of every device sit in two tables at the top of the script,
+``CBUF`` and ``VBUF``, one line a device, and each row of a block is one short function.
 
-``make layout`` writes ``build/layout/vcii.gds``, the two blocks alone as ``cbuf.gds`` and
-``vbuf.gds``, and ``build/layout/vcii_lvs.spice``, which is the core's schematic without the lines
-of its estimated wire loads.
+``make layout`` writes ``build/layout/vcii.gds`` and the two blocks alone as ``cbuf.gds`` and
+``vbuf.gds``. LVS compares the drawing with ``spice/vcii.spice`` itself.
 
 .. image:: vcii.png
 
@@ -23,11 +22,17 @@ Floorplan
 devices that face a wiring channel. Every transistor has its gate contacts on the channel side, and
 the top row is a mirror image of the bottom one.
 
-The bottom row of a block holds the nfets whose body is not VSS, each in its own p-well over a shared
-deep n-well, and then the nfets on the substrate. In ``vbuf`` it ends with the two Miller capacitors
-and their series resistors, which are about as tall as the capacitors. The top row holds the
-pfets on VDD in one n-well, then the pfets whose body is another net, each group in an n-well of its
-own, and in ``cbuf`` the three MIM capacitors.
+The bottom row of ``vbuf`` holds the nfets whose body is not VSS, each in its own p-well over a shared
+deep n-well, then the nfets on the substrate, and at its end the two Miller capacitors and their
+series resistors, which are about as tall as the capacitors. Its top row holds the pfets on VDD in one
+n-well, then the pfets whose body is another net, each group in an n-well of its own.
+
+The rows of ``cbuf`` are ordered so that the nodes of the class-AB loop stay short. The bottom row
+holds MTAIL, the four isolated p-wells (M1 and M2, M3, M8A, M8), then MN3 and MN3F, the class-AB
+reference, MI3A and MI3, the two degeneration resistors and the M4 devices. The top row holds XCC
+above the error pair, MLOAD and MPQ, XCD3, the M3 copy above MN3 and MN3F, the power-down pull-ups,
+the X mirror (M6 and M7) above M8, and then XCF, XCA_1 and XCA_2. The pfets on VDD share one n-well,
+which also lies under XCD3.
 
 Each group of units sits in a tap ring on its body. An isolated p-well has its p-tap ring on the body
 net, inside an n-well ring on VDD over the deep n-well. Neighbouring deep n-wells share a wall, and
@@ -55,16 +60,17 @@ the gate contacts of a multi-finger device to both ends, where the source and dr
 every such device is drawn as single-finger units. The finger width is 5 um in most large devices,
 and 10 um (8 um in MN and ML7) in the short ones of ``vbuf``.
 
-The model bins of the kit depend on the finger width. Each schematic instance must therefore carry
-the finger count of its drawn device as ``nf``, with its width unchanged.
+The model bins of the kit depend on the finger width, so each schematic instance carries the finger
+count of its drawn device as ``nf``, with its width unchanged. A device drawn as several units counts
+the fingers of all of them (MN3 is two single-finger units, nf = 2).
 
 ==== ==========================================================================================
 nf   Instances of cbuf
 ==== ==========================================================================================
-1    MTAIL, MP3A, MP3B, M8A, MI3A, MP3C_1, MP3C_2, M8, MPD3, MPD6
-2    MLOAD, MN3, MN3F, MPQ, MQ1, MQ2, M5, M6, M7_1 to M7_4, MI3
-4    M4_1 to M4_4, M4R, M4RC
-8    M1, M2, M4C
+1    MTAIL, MP3A, MP3B, MI3A, MP3C_1, MP3C_2, MPD3, MPD6
+2    MLOAD, MN3, MN3F, MPQ, MQ1, MQ2, M5, M6_1, M6_2, M7_1 to M7_4, M8A, M8, MI3
+4    M4_1 to M4_4, M4R_1, M4R_2
+8    M1, M2, M4C, M4RC
 20   M3
 ==== ==========================================================================================
 
@@ -89,25 +95,28 @@ nf   Instances of vbuf
 Matching
 --------
 
-Dummies (D) are whole units with drain, gate and source on the group's source net, so that LVS
-drops them. A device named once in a group stands for all of its units, side by side.
+Dummies (D) are whole units with drain, gate and source on the source net of the group's first
+device, so that LVS drops them. A device named once in a group stands for all of its units, side by
+side.
 
 ===================================================== =========================== ==========================
 Group                                                 Pattern                     Well
 ===================================================== =========================== ==========================
 M1 (A), M2 (B)                                        D A B B A A B B A D         p-well on tail
 M3                                                    one unit, 20 fingers        p-well on Y
-M8A, M8                                               one unit each               p-wells on gate3 and gate6
-M4 (A), M4R (R)                                       D A A R A A D               substrate
-M4C, M4RC                                             side by side                substrate
+M8A, M8                                               one unit each, 2 fingers    p-wells on gate3 and gate6
+M4 (A), M4R (R)                                       D A A R R A A D             substrate
+M4C, M4RC                                             side by side, 8 fingers     substrate
 MN3 (A), MN3F (B)                                     D A B B A D                 substrate
+RN3, RN3F                                             side by side                substrate
 MQ1, MQ2, M5                                          side by side                substrate
-MTAIL, MI3A, MI3                                      side by side                substrate
-M7 (B), M6 (A)                                        D B B A B B D               n-well on VDD
+MTAIL                                                 one unit                    substrate
+MI3A, MI3                                             side by side                substrate
+M7 (B), M6 (A)                                        D B B A A B B D             n-well on VDD
 MP3C (C), MP3A, MP3B                                  D C A B C D                 n-well on VDD
 MLOAD, MPQ                                            side by side                n-well on VDD
 MPD3, MPD6                                            side by side                n-well on VDD
-XCA, XCC, XCF                                         one each                    top row of cbuf
+XCC, XCD3, XCF, XCA_1, XCA_2                          one each                    top row of cbuf
 MH1 (A), MH2 (B)                                      D A B B A D                 p-well on ns
 ML1 (A), ML2 (B), handover (H)                        D H H H H A B B A H H H H D n-well on ps
 mirror_left (A), mirror_right (B)                     D A B B A D                 n-well on VDD
@@ -137,8 +146,12 @@ The handover sits on both sides of ML1 and ML2 in the same n-well, so that its c
 and the pair has real neighbours in place of dummies. The small devices of the detectors, the logic
 gates and the precharge switches are grouped by well in the same way, side by side.
 
-Each resistor sits in its own p-tap ring on VSS, and its heads reach out to opposite sides, so that
-the stub of the far head passes the near one. A MIM's top plate is the schematic's first node.
+The Miller resistors of ``vbuf`` each sit in their own p-tap ring on VSS, and their heads reach out to
+opposite sides, so that the stub of the far head passes the near one. The degeneration resistors RN3
+and RN3F of ``cbuf`` (res_high_po_0p69, 43 um) are turned to run along the row and lie side by side at
+the generator's own bar spacing of 0.48 um, in one p-tap ring on VSS. One p+ implant is drawn over
+both bars, as the generator draws it for a pair, because the implants of two separate bars would be
+closer than their 0.38 um spacing. A MIM's top plate is the schematic's first node.
 
 Wiring
 ------
@@ -157,6 +170,14 @@ straps are therefore drawn next to the gates, and those of X, Z and ZS farthest 
 no tap strap runs beside a net that swings with the signal. X's track lies between those of VSS and
 VDD for the same reason.
 
+In ``cbuf`` the class-AB loop (Y, M3, drain3, gate3, the M3 copy, copy3, MN3F and the pull-down gate)
+is the most sensitive to coupling. On the extracted core a coupling from copy3 to drain3, or to
+stack2 (the gate of M5), costs about one degree of that loop's phase margin for every 5 fF. The
+tracks that both rows of ``cbuf`` use therefore run in a fixed order (PGI, RGO, Y, VCM, copy3, input6,
+drain3, gate3, gate6, stack2), which leaves copy3 between VCM and input6 (3.2 pF to VSS), and in the
+M3 copy the VDD strap runs between those of copy3 and drain3. Together with the row order above, this
+took copy3's coupling to drain3 from 8.5 fF to 1.3 fF and to Y from 10.5 fF to 1.1 fF.
+
 The nets that the core joins (VSS, X, VDD, NB, NC, PB and PC, from the bottom) take the lowest tracks
 of both channels in that order. ``vbuf`` is placed with these tracks in line with those of ``cbuf``,
 and one met2 strap for each net crosses the gap. Every port of ``vcii`` is labelled in the top cell
@@ -165,70 +186,90 @@ on a piece of its track drawn there again.
 Results
 -------
 
-DRC and LVS ran through ``signoff run --only drc,lvs`` on configurations kept in ``build/``, of kind
-analog, whose schematic is ``build/layout/vcii_lvs.spice`` (and the same filter applied to
-``spice/cbuf.spice`` and ``spice/vbuf.spice`` for the blocks alone). LVS against ``spice/vcii.spice``
-itself fails, because the estimated wire loads are ideal elements.
+DRC, LVS, extraction and the core_dc bench ran through ``signoff run signoff/vcii.toml -j 2``, which
+ended with every check passing. The capacitance is Magic's, of wiring only, and wire resistance is
+not extracted.
 
 =============================== ==================================================================
 Check                           Result
 =============================== ==================================================================
-DRC, sky130A_mr.drc (KLayout)   no marker in vcii, cbuf and vbuf
-DRC, Magic drc(full)            no marker in vcii, cbuf and vbuf
-LVS of vcii                     93 devices and 18 ports match
-LVS of cbuf and vbuf alone      36 devices and 12 ports; 57 devices and 13 ports
-Size of vcii                    390.60 x 69.75 um (27,246 um2)
-Size of cbuf and vbuf           181.06 x 55.89 um and 208.04 x 69.75 um
-Wiring capacitance (Magic)      2,540 fF in all, capacitance only
+DRC, sky130A_mr.drc (KLayout)   no marker in vcii
+DRC, Magic drc(full)            no marker in vcii
+LVS of vcii                     99 devices and 20 ports match ``spice/vcii.spice``
+Size of vcii                    457.93 x 73.62 um (33,713 um2)
+Size of cbuf and vbuf           248.39 x 61.69 um and 208.04 x 69.75 um
+Wiring capacitance (Magic)      2,800 fF in all
 =============================== ==================================================================
 
-``signoff run signoff/vcii.toml`` then extracted the core and ran core_dc at the four corners, with
-the other blocks as schematics. The same bench ran on the schematic, and on the schematic with each
-device's drawn finger count given as nf.
+The same run holds the planted fault ``tests/faults/m7_drain_via.patch``, which drops the via between
+the drain stripe of the leftmost M7 unit and the X strap. LVS then finds one more pfet and one more
+net in the layout than in the schematic, and the fault is reported as caught.
 
-========= ============================ =========== =============================
-Corner    slope_error_pct, extracted   schematic   schematic with the drawn nf
-========= ============================ =========== =============================
-tt        0.614                        0.180       0.614
-ss_cold   1.871                        1.199       1.875
-ss_hot    2.490                        1.773       2.494
-ff_hot    0.472                        0.699       0.482
-========= ============================ =========== =============================
+core_dc sweeps the photocurrent through the extracted core with the other blocks as schematics, and
+``signoff sim signoff/vcii.toml core_dc --schematic`` ran the same bench on the schematic.
 
-The difference is not wiring, because the bench is a DC sweep. It comes from the model bins, and
-the schematic with the drawn finger counts differs from the extraction by about 0.01 % or less at
-every corner.
+========= ============================ ===========
+Corner    slope_error_pct, extracted   schematic
+========= ============================ ===========
+tt        0.872                        0.872
+ss_cold   2.171                        2.175
+ss_hot    2.919                        2.923
+ff_hot    0.189                        0.200
+========= ============================ ===========
 
-The small-signal benches ran at tt through copies of tz_ac, rgc_loop and follower_loop, kept in
-``build/``, that include the blocks around the core. tz_ac also ran at ss_cold and ff_hot. The schematic rows keep the
-estimated wire loads.
+``signoff/wake.toml`` gives ``vcii`` this layout, so every bench of the channel simulates the
+extracted core. The figures below came from ``signoff sim signoff/wake.toml BENCH --corner C``, and
+the schematic's from the same command with ``--schematic``.
 
-============================================ ======== ============== ========== ==============
-Netlist of vcii at tt                        bw_mhz   peaking_db     rgc_loop   follower_loop
-                                                      (at 25 uA)     pm_deg     pm_deg
-============================================ ======== ============== ========== ==============
-schematic                                    5.59     3.50           63.2       62.0
-schematic with the drawn nf                  6.18     3.26           67.8       65.0
-extracted                                    6.35     6.28           69.8       60.7
-============================================ ======== ============== ========== ==============
+============================================ ============ ===========
+Figure                                       extracted    schematic
+============================================ ============ ===========
+tz_ac bw_mhz, tt                             4.04         4.09
+tz_ac bw_mhz, ss_cold                        3.96         4.00
+tz_ac bw_mhz, ss_hot                         2.89         2.95
+tz_ac bw_mhz, ff_hot                         3.90         3.96
+tz_ac peaking_db, tt                         0.42         0.42
+tz_ac peaking_db, ss_cold                    0.38         0.37
+tz_ac peaking_db, ss_hot                     0.28         0.28
+tz_ac peaking_db, ff_hot                     0.63         0.62
+tz_dc slope_error_pct, tt                    0.872        0.872
+tz_dc slope_error_pct, worst of 20 samples   3.86         2.53
+rgc_loop pm_deg, tt                          50.5         55.3
+rgc_loop pm_deg, ss_cold                     48.6         53.2
+rgc_loop pm_deg, ss_hot                      52.6         56.0
+rgc_loop pm_deg, ff_hot                      53.4         57.3
+follower_loop pm_deg, tt                     71.8         74.3
+vcm_loop pm_deg, tt                          50.2         47.8
+wake settle_us, tt                           1.42         1.32
+wake hold_offset_mv, tt                      7.77         7.76
+supply active_ua, tt                         135.7        135.7
+supply powerdown_na, tt                      0.198        0.142
+pulse gain_error_pct, tt                     0.734        0.733
+pulse overshoot_pct, tt                      10.3         6.2
+============================================ ============ ===========
 
-============ ================================= ==================================
-Corner       peaking_db, extracted             peaking_db, schematic
-============ ================================= ==================================
-ss_cold      3.02                              2.13
-tt           6.28                              3.50
-ff_hot       7.27                              4.00
-============ ================================= ==================================
+The transimpedance response follows the schematic within 0.06 MHz and 0.02 dB at every corner,
+and the couplings into the ladder taps stay small (6.7 fF on VHIGH, of which 0.4 fF to X, and 8.8 fF
+on VLOW, of which 0.3 fF to X and 0.2 fF to ZS). The mismatch samples differ from the schematic's
+because the extracted netlist holds each unit as a device of its own.
 
-The peak lies near 7 MHz at 25 uA, where the channel already rings on the schematic. It grows with
-the extracted wiring of both blocks and has no single cause. Removing the wiring capacitance of
-either block's inner nets from the extracted netlist takes 1.3 to 1.8 dB off at tt. A first drawing
-with the tap straps beside X read 9.9 dB at tt, and the strap order and track order above brought it
-to 6.3 dB. The damping of this response must therefore be judged on the extracted core.
+Every rgc_loop margin is set by the class-AB loop at 25 uA. Its extracted margin stays 3.5 to 5 degrees
+below the schematic's. At tt, 2.5 degrees of that is wiring capacitance to the supplies, 1.8 degrees
+is coupling between nets and 0.5 degrees comes from the extracted junctions. The largest couplings
+left are Y to drain3, whose straps run side by side in M3, and PGO to X in M5, each worth about 0.4
+degrees.
+A first drawing of this schematic, with the rows in the order of the previous one and the tracks in
+alphabetical order, read 48.3 degrees at tt and 46.3 at ss_cold.
+
+The pulse overshoot comes from ``vbuf``, which is drawn as before. Its VHIGH detector node (above)
+is coupled by 7.7 fF to the inverter output above_bar and by 5.2 fF to high_sense. Taking either
+coupling alone out of the extracted netlist brings the overshoot to 6.6 % or 7.0 %. Their two tracks
+are neighbours in the channel, and a trial that parted them read 9.0 %, so most of this coupling lies
+in the detector's groups.
 
 Not drawn yet
 -------------
 
-The mid-rail driver, the bias block, the ladder and the channel's own devices are not drawn.
-``signoff/wake.toml`` has no layout key for ``vcii`` yet, so the channel's benches still simulate the
-core's schematic.
+The mid-rail driver, the bias block, the ladder and the channel's own devices (the gain resistor,
+the hold switch, the power-down clamps and the logic buffers) are not drawn, and the channel's
+benches simulate them as schematics.
