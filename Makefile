@@ -61,10 +61,10 @@ crossings: all
 	python3 doc/crossings_table.py build/signoff/crossings/spec/values.csv \
 	  "make crossings" > doc/crossings.rst
 
-# design review R1: current buffer operating point at the slow corners
+# design review R1: current buffer operating point at the slow corners, on the schematic, whose
+# devices keep their names; the capacitance-only extraction leaves the operating point unchanged
 review-r1: all
-	$(SIGNOFF) sim $(CONFIG) cbuf_op --corner ss_cold
-	$(SIGNOFF) sim $(CONFIG) cbuf_op --corner ss_hot
+	$(SIGNOFF) sim $(CONFIG) cbuf_op --corner ss_cold,ss_hot --schematic
 
 # design review R4: bandwidth with 1 pF more on X at the slow corners
 review-r4: all
