@@ -53,13 +53,16 @@ signoff: all
 	done; exit $$status
 
 # each block's bench once at the crossings of the ranges, outside CI; misses are kept in the table
+# cbuf_op probes devices by name, which only the schematic keeps, so it runs apart on the schematic
 CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ff_hot_1v62_rc_low,ff_hot_1v62_rc_high,tt_cold_1v98
-CROSSING_BENCHES := cbuf_op rgc_loop follower_loop vcm_loop tz_dc tz_ac z_swing wake supply pulse
+CROSSING_BENCHES := rgc_loop follower_loop vcm_loop tz_dc tz_ac z_swing wake supply pulse
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
 	  --out build/signoff/crossings | tee build/signoff/crossings.log
+	$(SIGNOFF) sim benches/crossings.toml cbuf_op --corner $(CROSSINGS) --schematic -j 4 \
+	  --out build/signoff/crossings-schematic | tee -a build/signoff/crossings.log
 	python3 doc/crossings_table.py build/signoff/crossings/spec/values.csv \
-	  "make crossings" > doc/crossings.rst
+	  build/signoff/crossings-schematic/spec/values.csv > doc/crossings.rst
 
 # design review R1: current buffer operating point at the slow corners, on the schematic, whose
 # devices keep their names; the capacitance-only extraction leaves the operating point unchanged
