@@ -26,8 +26,10 @@ Findings on the plan
      - blocking
      - NMOS Y stage. The common-gate nfet sits in an isolated p-well with its body on Y, and the error
        pair is NMOS. The drive of the pull-down was then found wrong (F1).
-     - ``make review-r1``: the cbuf_op bench at ss_cold and ss_hot prints each gate and drain node's
-       distance from its rail and each device's saturation margin at 0, 0.5 and 25 uA.
+     - ``make review-r1``: the cbuf_op bench on the schematic at ss_cold and ss_hot prints each gate
+       and drain node's distance from its rail and each device's saturation margin at 0, 0.5 and 25
+       uA (least margin 0.043 V at ss_cold and 0.031 V at ss_hot). The extracted core renumbers the
+       devices, so the row cbuf_headroom stands in the pending list.
    * - R2
      - The follower has a dead band at ss_cold between the NMOS and PMOS input ranges.
      - serious
@@ -48,7 +50,7 @@ Findings on the plan
      - blocking
      - The VCM driver, with no large capacitor on VCM.
      - tz_ac at every corner, and ``make review-r4`` (tz_ac at ss_hot and ss_cold with 1 pF more on X:
-       4.13 and 5.40 MHz on the schematic). wake and pulse print ``vcm_error_mv`` 0.5 us after HOLD
+       2.62 and 3.42 MHz with the extracted core). wake and pulse print ``vcm_error_mv`` 0.5 us after HOLD
        falls.
    * - R5
      - z_swing on the whole channel drives VCM and the ladder taps along with X.
@@ -72,8 +74,8 @@ Findings on the plan
      - EN_REQ rises 5 ns after an edge, RESET_N is low for 0.2 us, and the bridges' high level is the
        corner's vdd.
      - wake prints ``enable_latency_ns`` (about 121 ns), and ``make review-r8`` runs the phase 5 ns
-       before the edge (settles 1.39 us at tt and 1.33 us at ss_cold on the schematic, against 1.51
-       and 1.45 us for the bench's own phase).
+       before the edge (settles 1.31 us at tt and 1.35 us at ss_cold with the extracted core,
+       against 1.42 and 1.47 us for the bench's own phase).
    * - R9
      - The 110 uA budget left out branches.
      - serious

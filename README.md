@@ -23,31 +23,47 @@ sequencer that holds Z at mid-rail for a pin-set count of 8 MHz clock cycles.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/wake.toml` on the schematics: every
-analog block as transistors, with junction areas and estimated wire loads, the sequencer cosimulated
-in Icarus, and no layout yet. The run ended SIGNOFF OPEN, with every open item in `signoff/pending`.
-Each row is in the unit of its limit. The swing rows run at 1.62 V at each process corner, and the
-mismatch row runs 20 fixed-seed samples at tt.
+Each figure below is "extracted (schematic)". The extracted figure comes from one run of `signoff
+run signoff/wake.toml`, in which the conveyor core `vcii` is extracted from its layout (capacitance
+only) and the mid-rail driver, the bias block, the ladder and the channel's own devices are
+schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist
+"schematic" in its own table. The figure in brackets comes from `signoff sim signoff/wake.toml ...
+--schematic`, the same benches with the core's schematic. The sequencer is cosimulated in Icarus in
+both. The run ended SIGNOFF OPEN, with every open item in `signoff/pending`. The swing rows run at
+1.62 V at each process corner, and the mismatch rows run 20 fixed-seed samples at tt. ff_cold (ff,
+1.98 V, -20 C, res and cap low) is a corner of the project's own, kept from the crossings of the
+ranges (doc/crossings.rst).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| tz_slope | ≤ 5 % | 0.182 | 1.2 | 1.78 | 0.69 |
-| tz_slope_mismatch | ≤ 5 % | worst of 20: 2.86 | | | |
-| z_swing_low | ≤ 0.2 V | 0.0106 | 0.0086 | 0.0126 | 0.0166 |
-| z_swing_high | ≤ 0.2 V | 0.0106 | 0.0104 | 0.0108 | 0.00913 |
-| tz_bandwidth | ≥ 2 MHz | 6.26 | 6.32 | 4.6 | 5.64 |
-| rgc_phase_margin | ≥ 45° | 62.4 | 64.6 | 63.6 | 59 |
-| follower_phase_margin | ≥ 45° | 53.6 | 52.4 | 60.5 | 58.7 |
-| vcm_phase_margin | ≥ 45° | 55.3 | 63.8 | 72.2 | 52.7 |
-| wake_time | ≤ 2 µs | 1.51 | 1.45 | 1.53 | 1.52 |
-| supply_active | ≤ 150 µA | 125 |  |  |  |
-| supply_powerdown | ≤ 200 nA |  |  |  | 7.31 |
-| function_typical | ≤ 5 % | 0.0591 |  |  |  |
-| function_corners | ≤ 5 % | 0.0591 | 0.759 | 0.832 | 0.649 |
-| noise | ≤ 6 nA (stretch) | 12.6 |  |  |  |
-| hold_offset | ≤ 50 mV | 7.75 | 21.5 | 9.53 | 16.6 |
-| ready_settled | ≤ 1 % | 0.00679 | 0.00201 | 0.0022 | 0.00606 |
-| cbuf_headroom | ≥ 0 V |  | 0.0882 | 0.0338 |  |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| tz_slope (%) | ≤ 5 | 0.87 (0.87) | 2.17 (2.17) | 2.92 (2.92) | 0.19 (0.20) | 0.07 (0.07) |
+| tz_slope_mismatch (%) | ≤ 5 | worst of 20: 3.86 (2.53) | | | | |
+| z_swing_low (V) | ≤ 0.2 | 0.008 (0.008) | 0.006 (0.006) | 0.008 (0.008) | 0.012 (0.012) | 0.007 (0.007) |
+| z_swing_high (V) | ≤ 0.2 | 0.011 (0.011) | 0.011 (0.011) | 0.011 (0.011) | 0.011 (0.011) | 0.011 (0.011) |
+| tz_bandwidth (MHz) | ≥ 2 | 4.06 (4.10) | 3.97 (4.01) | 2.91 (2.96) | 3.93 (3.98) | 5.62 (5.60) |
+| rgc_phase_margin (°) | ≥ 45 | 49.1 (54.1) | 47.5 (52.2) | 51.8 (55.3) | 52.3 (56.5) | 47.1 (53.1) |
+| follower_phase_margin (°) | ≥ 45 | 72.3 (74.3) | 62.8 (64.5) | 76.0 (78.0) | 72.7 (76.8) | 60.3 (64.3) |
+| vcm_phase_margin (°) | ≥ 45 | 65.0 (64.0) | 67.9 (64.5) | 74.9 (73.7) | 59.6 (60.6) | 58.7 (58.3) |
+| wake_time (µs) | ≤ 2 | 1.42 (1.32) | 1.47 (1.36) | 1.48 (1.38) | 1.42 (1.37) | 1.40 (1.32) |
+| supply_active (µA) | ≤ 150 | 135.7 (135.7) | | | | |
+| supply_powerdown (nA) | ≤ 200 | | | | 7.9 (7.8) | |
+| function_typical (%) | ≤ 5 | 0.73 (0.73) | | | | |
+| function_corners (%) | ≤ 5 | 0.73 (0.73) | 1.70 (1.70) | 1.99 (1.99) | 0.13 (0.14) | 0.06 (0.05) |
+| noise (nA, stretch) | ≤ 6 | 10.9 (10.9), missed | | | | |
+| hold_offset (mV) | ≤ 50 | 7.8 (8.0) | 25.6 (21.5) | 8.8 (8.7) | 21.2 (19.2) | 8.6 (8.8) |
+| ready_settled (%) | ≤ 1 | 0.004 (0.002) | 0.004 (0.003) | 0.018 (0.013) | 0.002 (0.002) | 0.0002 (0.0004) |
+| cbuf_headroom (V) | ≥ 0 | | no value (0.043) | no value (0.031) | | |
+| tz_peaking (dB) | ≤ 2.3 | 0.42 (0.43) | 0.38 (0.37) | 0.28 (0.29) | 0.61 (0.63) | 0.63 (0.65) |
+| follower_handover_step (mV) | ≤ 3 | 0.001 (0.001) | 0.005 (0.005) | 0.003 (0.003) | 0.008 (0.008) | 0.007 (0.007) |
+| follower_handover_step_mismatch (mV) | ≤ 3 | worst of 20: 0.50 (0.58) | | | | |
+| pulse_clear_of_vhigh (V) | ≥ 0.1 | 0.23 (0.23) | 0.28 (0.28) | 0.31 (0.31) | 0.17 (0.17) | 0.15 (0.15) |
+
+The extracted core gives no value for cbuf_headroom, because its devices are renumbered and the
+bench probes them by name. `make review-r1` runs that bench on the schematic, whose operating point
+a capacitance-only extraction leaves unchanged, and the pending list carries the row with its
+reason. The core's own configuration, `signoff run signoff/vcii.toml`, ends SIGNOFF PASS: zero DRC
+errors in KLayout and Magic, an LVS match of 99 devices and 20 ports, 33,713 µm², and core_dc's slope
+error on the extracted core of 0.87, 2.17, 2.92 and 0.19 % at tt, ss_cold, ss_hot and ff_hot.
 
 Not measured yet: the model's bandwidth and THD rows, the sequencer's bench, reset test and flow
 rows. The noise row is a stretch row and is missed. The pending list gives the reason for each.
@@ -103,6 +119,8 @@ picture doc/vcii.png:
 
 `make signoff` runs every configuration in `signoff/`, and `.ci/run` does all of this on a fresh
 machine. The design-review runs are `make review-r1`, `make review-r4` and `make review-r8`.
+`make crossings` runs each block's bench once at the crossings of the supply, temperature and
+passive ranges that the sign-off corners leave out, outside CI, and writes doc/crossings.rst.
 
 ## Layout of the tree
 
@@ -115,4 +133,4 @@ machine. The design-review runs are `make review-r1`, `make review-r4` and `make
 | layout/ | the conveyor core's layout script and its picture script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, with tests/cases |
-| doc/ | design review, design failures and the layout |
+| doc/ | design review, design failures, the layout and the crossings |
