@@ -26,7 +26,7 @@ XMN VCMO B VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 p
 * 50 MHz poles
 XCC VCMO CCX sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ miller, about 0.6 pF, crossover near 12 MHz
 XRZ CCX A VSS sky130_fd_pr__res_high_po_0p35 l=35 $ about 36 kohm at tt
-XCR CCX A sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.14 pF, shorts xrz above about 30 MHz so the lead reaches the crossover at 1.98 V and -20 C
+XCR CCX A sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.14 pF, shorts xrz above about 30 MHz so its phase lead reaches the crossover at 1.98 V and -20 C
 
 * power-down detector
 XMSP S PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, holds s high in use
