@@ -9,9 +9,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # the post scripts that signoff runs find this python first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl setup test layout picture signoff pulse crossings review-r1 review-r4 review-r8 clean
+.PHONY: all rtl model setup test layout picture signoff pulse crossings review-r1 review-r4 review-r8 clean
 
-all: setup rtl layout
+all: setup rtl model layout
 
 setup: $(VENV)/ready
 
@@ -25,6 +25,13 @@ rtl: build/wake_seq.vvp
 build/wake_seq.vvp: rtl/wake_seq.sv tb/wake_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ tb/wake_seq_cosim.sv rtl/wake_seq.sv
+
+# the channel's Verilog-A model, loaded by ngspice as OSDI
+model: build/model/wake_tia.osdi
+
+build/model/wake_tia.osdi: model/wake_tia.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
