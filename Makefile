@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # the post scripts that signoff runs find this python first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl model setup test layout picture signoff pulse crossings review-r1 review-r4 review-r8 clean
+.PHONY: all rtl model setup test layout picture signoff pulse crossings review-r1 review-r4 review-r8 hold-sweep datasheet clean
 
 all: setup rtl model layout
 
@@ -70,6 +70,20 @@ crossings: all
 	  --out build/signoff/crossings-schematic | tee -a build/signoff/crossings.log
 	python3 doc/crossings_table.py build/signoff/crossings/spec/values.csv \
 	  build/signoff/crossings-schematic/spec/values.csv > doc/crossings.rst
+
+# the datasheet's table and curves, from the run folder that make signoff leaves
+RUN := build/signoff/wake/spec
+datasheet: setup
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
+	$(VENV)/bin/python doc/results_table.py $(RUN)/values.csv > doc/results.rst
+	$(VENV)/bin/python doc/curves.py $(RUN) doc
+
+# wake against the hold count at every corner, outside CI, for the datasheet
+HOLD_COUNTS := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+hold-sweep: all
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at hold_count=$(HOLD_COUNTS) \
+	  -j 2 --out build/signoff/hold-sweep | tee build/signoff/hold-sweep.log
+	python3 doc/hold_sweep_table.py build/signoff/hold-sweep/spec/values.csv > doc/hold_sweep.rst
 
 # design review R1: current buffer operating point at the slow corners, on the schematic, whose
 # devices keep their names; the capacitance-only extraction leaves the operating point unchanged
