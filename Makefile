@@ -20,11 +20,26 @@ $(VENV)/ready:
 	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy pytest
 	touch $@
 
-rtl: build/wake_seq.vvp
+rtl: build/wake_seq.vvp build/wake_seq_bench.so build/wake_seq_reset.vvp
 
 build/wake_seq.vvp: rtl/wake_seq.sv tb/wake_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ tb/wake_seq_cosim.sv rtl/wake_seq.sv
+
+# the sequencer and its scoreboard for d_cosim; vlnggen names its library after a .v file, so with
+# only .sv sources it writes .so, which is renamed
+SEQ_BENCH_SOURCES := tb/wake_seq_bench.sv tb/wake_seq_checker.sv rtl/wake_seq.sv
+build/wake_seq_bench.so: $(SEQ_BENCH_SOURCES)
+	rm -rf build/vlnggen
+	mkdir -p build/vlnggen
+	cd build/vlnggen && ngspice -b vlnggen -- --top-module wake_seq_bench --build-jobs 2 \
+	  $(addprefix ../../,$(SEQ_BENCH_SOURCES)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f build/vlnggen/.so || { cat build/vlnggen/vlnggen.log; exit 1; }
+	mv build/vlnggen/.so $@
+
+build/wake_seq_reset.vvp: tb/wake_seq_reset.sv rtl/wake_seq.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ tb/wake_seq_reset.sv rtl/wake_seq.sv
 
 # the channel's Verilog-A model, loaded by ngspice as OSDI
 model: build/model/wake_tia.osdi

@@ -65,8 +65,13 @@ reason. The core's own configuration, `signoff run signoff/vcii.toml`, ends SIGN
 errors in KLayout and Magic, an LVS match of 99 devices and 20 ports, 33,713 µm², and core_dc's slope
 error on the extracted core of 0.87, 2.17, 2.92 and 0.19 % at tt, ss_cold, ss_hot and ff_hot.
 
-Not measured yet: the model's bandwidth and THD rows, the sequencer's bench, reset test and flow
-rows. The noise row is a stretch row and is missed. The pending list gives the reason for each.
+The sequencer's bench `seq_bench` (doc/sequencer.rst) runs once, with the sequencer in Verilator
+around the channel's Verilog-A model at its typical parameters, and with an Icarus reset test. Run
+alone by `signoff sim signoff/wake.toml seq_bench`, it gave 0 failures in 6453 checks and 0 unknown
+outputs (rows sequencer_bench and sequencer_reset). The whole run above predates this bench.
+
+Not measured yet: the model's bandwidth and THD rows and the sequencer's flow rows. The noise row is
+a stretch row and is missed. The pending list gives the reason for each.
 
 ## Ports of the channel
 
@@ -93,9 +98,10 @@ has settled:
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim and its Icarus Verilog bridge (ivlng), Icarus
-Verilog, GNU make, Python 3 (numpy, scipy and pytest are installed into build/venv by `make setup`),
-and `signoff`, the project's sign-off command. The layout needs Magic with the sky130A PDK under
+The project needs ngspice 45 with XSPICE d_cosim, its Icarus Verilog bridge (ivlng) and its vlnggen
+script, Icarus Verilog, Verilator 5 with a C++ compiler, OpenVAF, GNU make, Python 3 (numpy, scipy
+and pytest are installed into build/venv by `make setup`), and `signoff`, the project's sign-off
+command. The layout needs Magic with the sky130A PDK under
 `$PDK_ROOT` and a Python with the klayout module (`PYTHON_EXE`, by default /opt/eda/bin/python3). Only a
 run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing
 item listed in `signoff/pending`, each with its reason.
@@ -129,7 +135,7 @@ passive ranges that the sign-off corners leave out, outside CI, and writes doc/c
 | spice/ | one block per file: cbuf, vbuf, vcii, vcm, bias, ladder, and tia (the channel) |
 | benches/ | ngspice decks and their fixtures |
 | measure/ | the Python code that turns the decks' output into figures |
-| rtl/, tb/ | the sequencer and its cosimulation wrapper |
+| rtl/, tb/ | the sequencer, its cosimulation wrappers, its scoreboard, its reset test and the runner of its bench |
 | layout/ | the conveyor core's layout script and its picture script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, with tests/cases |
