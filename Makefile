@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # the post scripts that signoff runs find this python first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl model setup test layout picture signoff pulse crossings review-r1 review-r4 review-r8 clean
+.PHONY: all rtl model setup test layout picture flow signoff pulse crossings review-r1 review-r4 review-r8 clean
 
 all: setup rtl model layout
 
@@ -48,6 +48,10 @@ picture: doc/vcii.png
 
 doc/vcii.png: build/layout/vcii.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py build/layout/vcii.gds vcii $@
+
+# the sequencer through the stock OpenROAD flow, as the seq_flow bench runs it
+flow: setup
+	bash flow/run.sh build/flow
 
 # the main job: the duty-cycled pulse through the whole channel at the typical corner
 pulse: all

@@ -65,8 +65,26 @@ reason. The core's own configuration, `signoff run signoff/vcii.toml`, ends SIGN
 errors in KLayout and Magic, an LVS match of 99 devices and 20 ports, 33,713 µm², and core_dc's slope
 error on the extracted core of 0.87, 2.17, 2.92 and 0.19 % at tt, ss_cold, ss_hot and ff_hot.
 
-Not measured yet: the model's bandwidth and THD rows, the sequencer's bench, reset test and flow
-rows. The noise row is a stretch row and is missed. The pending list gives the reason for each.
+Not measured yet: the model's bandwidth and THD rows, the sequencer's bench and reset test. The
+noise row is a stretch row and is missed. The pending list gives the reason for each.
+
+### Sequencer layout
+
+The sequencer is synthesised, placed and routed on sky130hd by the stock OpenROAD flow
+(`flow/run.sh`), then timed on the routed layout with its extracted parasitics at the slow
+(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners, one corner at a time, with a 5%
+early and late derate. The figures below come from `signoff sim signoff/wake.toml seq_flow`, which
+ran in about a minute. The seq_flow bench has not been run inside a whole `signoff run` yet.
+
+| Row | Limit | slow | fast | Result |
+|---|---|---|---|---|
+| sequencer_setup_slack (ns) | ≥ 0 | 72.00 | 73.96 | 72.00 |
+| sequencer_hold_slack (ns) | ≥ 0 | 0.430 | 0.142 | 0.142 |
+| sequencer_route (violations) | 0 | | | 0 (routing DRC 0, antenna 0) |
+
+The layout holds 133 cells (13 registers, 17 timing-repair buffers, 4 clock buffers and 30 tap cells,
+fill apart) in a 2,387 µm² core of a 60 µm square die. The worst hold path is the removal check of
+RESET_N at the fast corner. The flow's own KLayout DRC and LVS of the GDS were not run.
 
 ## Ports of the channel
 
@@ -96,7 +114,9 @@ has settled:
 The project needs ngspice 45 with XSPICE d_cosim and its Icarus Verilog bridge (ivlng), Icarus
 Verilog, GNU make, Python 3 (numpy, scipy and pytest are installed into build/venv by `make setup`),
 and `signoff`, the project's sign-off command. The layout needs Magic with the sky130A PDK under
-`$PDK_ROOT` and a Python with the klayout module (`PYTHON_EXE`, by default /opt/eda/bin/python3). Only a
+`$PDK_ROOT` and a Python with the klayout module (`PYTHON_EXE`, by default /opt/eda/bin/python3).
+The sequencer's flow needs OpenROAD and Yosys (with its built-in slang frontend) on the path and the
+OpenROAD-flow-scripts with their sky130hd platform under `$FLOW_HOME`. Only a
 run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing
 item listed in `signoff/pending`, each with its reason.
 
@@ -117,6 +137,10 @@ picture doc/vcii.png:
     make layout
     make picture
 
+The sequencer's layout, through the same script that the seq_flow bench runs, into build/flow/:
+
+    make flow
+
 `make signoff` runs every configuration in `signoff/`, and `.ci/run` does all of this on a fresh
 machine. The design-review runs are `make review-r1`, `make review-r4` and `make review-r8`.
 `make crossings` runs each block's bench once at the crossings of the supply, temperature and
@@ -130,6 +154,7 @@ passive ranges that the sign-off corners leave out, outside CI, and writes doc/c
 | benches/ | ngspice decks and their fixtures |
 | measure/ | the Python code that turns the decks' output into figures |
 | rtl/, tb/ | the sequencer and its cosimulation wrapper |
+| flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and timing step |
 | layout/ | the conveyor core's layout script and its picture script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, with tests/cases |
