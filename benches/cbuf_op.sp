@@ -3,7 +3,7 @@ current buffer operating point in the channel at 0, 0.5 and 25 uA, with rail and
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD tia_open
 ipd VCM PDA dc 0
 
 .control

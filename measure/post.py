@@ -130,12 +130,23 @@ def wake(folder):
 
 
 def supply(folder):
-    data = read_columns(folder / "supply.txt", ["supply_current", "out", "board"])
+    blocks = ["core", "mid", "references", "logic"]
+    data = read_columns(folder / "supply.txt", ["supply_current", "out", "board"] + blocks)
     time = data["scale"]
     drawn = -data["supply_current"]
     load = np.maximum((data["out"] - data["board"]) / 10e3, 0.0)
     emit("powerdown_na", 1e9 * analysis.window_mean(time, drawn, 1.5e-6, 2.5e-6))
     emit("active_ua", 1e6 * analysis.window_mean(time, drawn - load, 6.5e-6, 7.5e-6))
+
+    # each block's share; the core's includes what the follower sends into the load
+    shared = 0.0
+    for block in blocks:
+        share = analysis.window_mean(time, data[block], 6.5e-6, 7.5e-6)
+        if block == "core":
+            share -= analysis.window_mean(time, load, 6.5e-6, 7.5e-6)
+        shared += share
+        emit(f"active_{block}_ua", 1e6 * share)
+    emit("active_iref_ua", 1e6 * (analysis.window_mean(time, drawn - load, 6.5e-6, 7.5e-6) - shared))
 
 
 def pulse(folder):

@@ -1,17 +1,20 @@
-.subckt tia_open IN VCM OUT IREF EN HOLD DRIVE VDD VSS RGO RGI PGO PGI ZS VCMS X
+.subckt tia_open IN VCM OUT IREF EN HOLD DRIVE VDD VSS RGO RGI PGO PGI ZS VCMS X VDD_MID VDD_REF VDD_LOGIC
+
+* the core runs from VDD; the driver, the references and the logic buffers have supply pins of their
+* own here, which tia joins, so that the supply bench reads each block's share
 
 * logic input buffers
-xen_inv ENB EN VDD VSS logic_inverter
-xen_buf EN_I ENB VDD VSS logic_inverter
-xhold_inv HOLDB HOLD VDD VSS logic_inverter
-xhold_buf HOLD_I HOLDB VDD VSS logic_inverter
-xdrive_inv DRIVEB DRIVE VDD VSS logic_inverter
-xdrive_buf DRIVE_I DRIVEB VDD VSS logic_inverter
+xen_inv ENB EN VDD_LOGIC VSS logic_inverter
+xen_buf EN_I ENB VDD_LOGIC VSS logic_inverter
+xhold_inv HOLDB HOLD VDD_LOGIC VSS logic_inverter
+xhold_buf HOLD_I HOLDB VDD_LOGIC VSS logic_inverter
+xdrive_inv DRIVEB DRIVE VDD_LOGIC VSS logic_inverter
+xdrive_buf DRIVE_I DRIVEB VDD_LOGIC VSS logic_inverter
 
 * references
-xbias VDD VSS IREF EN_I ENB NB NC PB PC bias
-xladder VDD VSS EN_I ENB VHIGH MID VLOW ladder
-xmid VDD VSS MID VCM VCMS NB NC PB PC vcm
+xbias VDD_REF VSS IREF EN_I ENB NB NC PB PC bias
+xladder VDD_REF VSS EN_I ENB VHIGH MID VLOW ladder
+xmid VDD_MID VSS MID VCM VCMS NB NC PB PC vcm
 
 * conveyor core
 xcore VDD VSS IN X OUT ZS RGO RGI PGO PGI VCM VHIGH VLOW DRIVE_I DRIVEB NB NC PB PC EN_I vcii
@@ -39,7 +42,7 @@ cw_drive_bar DRIVEB VSS 10f
 .ends tia_open
 
 .subckt tia IN VCM OUT IREF EN HOLD DRIVE VDD VSS
-xopen IN VCM OUT IREF EN HOLD DRIVE VDD VSS LOOP LOOP PULL PULL OUT VCM X tia_open
+xopen IN VCM OUT IREF EN HOLD DRIVE VDD VSS LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD tia_open
 .ends tia
 
 .subckt logic_inverter Y A VDD VSS

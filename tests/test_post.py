@@ -209,11 +209,29 @@ def test_supply_subtracts_load_current(tmp_path, capsys):
     drawn = np.where(time < 2.506e-6, 50e-9, 110e-6 + 61e-6)
     out = np.where(time < 2.506e-6, 0.9, 1.51)
     board = np.full_like(time, 0.9)
-    write_columns(tmp_path / "supply.txt", time, -drawn, out, board)
+    active = time >= 2.506e-6
+    core = np.where(active, 60e-6 + 61e-6, 20e-9)
+    mid = np.where(active, 15e-6, 10e-9)
+    references = np.where(active, 20e-6, 10e-9)
+    logic = np.where(active, 5e-6, 10e-9)
+    write_columns(tmp_path / "supply.txt", time, -drawn, out, board, core, mid, references, logic)
     post.supply(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["powerdown_na"]) == pytest.approx(50.0, rel=1e-6)
     assert float(printed["active_ua"]) == pytest.approx(110.0, rel=1e-3)
+    assert float(printed["active_core_ua"]) == pytest.approx(60.0, rel=1e-3)
+    assert float(printed["active_mid_ua"]) == pytest.approx(15.0, rel=1e-3)
+    assert float(printed["active_references_ua"]) == pytest.approx(20.0, rel=1e-3)
+    assert float(printed["active_logic_ua"]) == pytest.approx(5.0, rel=1e-3)
+    assert float(printed["active_iref_ua"]) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_supply_without_block_currents_fails(tmp_path):
+    time = np.linspace(0, 7.5e-6, 751)
+    flat = np.full_like(time, 0.9)
+    write_columns(tmp_path / "supply.txt", time, -np.full_like(time, 1e-4), flat, flat)
+    with pytest.raises(MeasureError):
+        post.supply(tmp_path)
 
 
 def test_post_command_rejects_unknown_bench():
