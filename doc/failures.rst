@@ -147,3 +147,27 @@ channel's load on VCM has a resonance near 9 MHz at full scale, and the driver c
 with its zero resistor already bypassed. The driver's Miller capacitor grew from 0.47 to 0.6 pF and
 its bypass capacitor shrank from 0.26 to 0.14 pF, which gave 58.3 degrees there, and VHIGH moved
 from 0.625 to 0.6 VDD, which gave 0.146 V. That crossing is now the sign-off corner ff_cold.
+
+Sequencer slack read as zero
+----------------------------
+
+The first timing step of the sequencer's flow printed a worst slack of 0.0000 ns at both corners.
+OpenSTA's ``sta::worst_slack_cmd`` returns seconds, so the figure was printed in the wrong unit and
+rounded away. The step now calls ``worst_slack -max`` and ``-min``, which return nanoseconds, and
+treats a slack above 1e6 ns (OpenSTA's answer when no path is constrained) as an error.
+
+Empty route reports on a clean run
+----------------------------------
+
+The flow's routing DRC report and antenna log are empty when there is no violation, so they cannot
+tell a clean route from a step that never wrote them. The violation count is read from the last
+DRT-0199 and ANT-0001 lines of the detailed-route log instead, and that log must show the routing
+finished.
+
+Derate lost after synthesis
+---------------------------
+
+With ``set_timing_derate`` in the sequencer's SDC, the flow's own repair still saw no derate,
+because the flow writes the SDC out again after synthesis without it. The derate is applied in the
+sign-off timing step alone, and the flow's hold margin of 0.15 ns covers the difference while it
+repairs.

@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import hold_sweep_table  # noqa: E402
+import results_table  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_hold_sweep_counts_each_row_at_its_worst_corner():
+    values = hold_sweep_table.read(CASES / "hold_sweep_values.csv")
+    corners = ["tt", "ss_hot"]
+    assert hold_sweep_table.counts_within(values, corners, "wake_time", 2.0) == [0, 2]
+    assert hold_sweep_table.counts_within(values, corners, "ready_settled", 1.0) == [1, 2]
+
+
+def test_hold_sweep_spans():
+    assert hold_sweep_table.spans([0, 1, 2, 5, 7, 8]) == "0 to 2, 5, 7 to 8"
+    assert hold_sweep_table.spans([]) == "none"
+
+
+def test_hold_sweep_table_prints_worst_at_ready(capsys):
+    hold_sweep_table.main(CASES / "hold_sweep_values.csv")
+    text = capsys.readouterr().out
+    assert "for the counts 0, 2." in text
+    assert "- 1.5\n" in text
+
+
+def test_hold_sweep_rejects_an_empty_run(tmp_path):
+    empty = tmp_path / "values.csv"
+    empty.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(SystemExit):
+        hold_sweep_table.read(empty)
+
+
+def test_results_worst_follows_the_bound():
+    assert results_table.worst({"max": 5}, [1.0, 3.0, 2.0]) == 3.0
+    assert results_table.worst({"max": 5}, [3.0, 1.0]) == 3.0
+    assert results_table.worst({"min": 45}, [52.0, 47.0, 60.0]) == 47.0
+    assert results_table.worst({"min": 45}, [47.0, 52.0]) == 47.0
+
+
+def test_results_rejects_a_garbled_run(tmp_path):
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,where,value,unit,netlist\ntz_slope,tt,abc,%,schematic\n")
+    with pytest.raises(ValueError):
+        results_table.read(garbled)
