@@ -147,3 +147,22 @@ channel's load on VCM has a resonance near 9 MHz at full scale, and the driver c
 with its zero resistor already bypassed. The driver's Miller capacitor grew from 0.47 to 0.6 pF and
 its bypass capacitor shrank from 0.26 to 0.14 pF, which gave 58.3 degrees there, and VHIGH moved
 from 0.625 to 0.6 VDD, which gave 0.146 V. That crossing is now the sign-off corner ff_cold.
+
+DC sweeps stall under the simulator's compatibility mode
+--------------------------------------------------------
+
+The first model bench took 68 s for a DC sweep of the photocurrent and 90 s for the rail-to-rail
+sweep of X at tt, against 5 s for the same deck run by hand. The sign-off tool runs ngspice with
+`ngbehavior=hsa`, and in that mode every point of these sweeps needed dynamic gmin stepping. The
+bench now takes both curves from slow transient ramps (30 us for 0 to 30 uA, and for X from rail to
+rail), which step from point to point without it, and a corner takes about 28 s.
+
+Model bandwidth at full scale
+-----------------------------
+
+The first cut of the model bench reads a bw_error_pct of 25 to 57 % over the five corners, against
+15 %. The model lies 5 to 28 % under the transistors at 0.5 and 12.5 uA, and at 25 uA the transistors
+hold a shelf near 0.75 of their low-frequency gain up to 8 MHz (7.9 MHz at tt), where the model
+rolls off at 3.9 MHz. Read against VCM instead of ground, the transistors' bandwidth at 25 uA falls
+from 7.9 to 6.0 MHz, so the mid-rail driver's own response carries part of the shelf, and the model
+takes that driver's impedance at 1 kHz only. The row stays open in signoff/pending.

@@ -8,40 +8,48 @@ module wake_tia(IN, VCM, OUT, IREF, EN, HOLD, DRIVE, VDD, VSS);
     // X, the gain node, is inside; the other nodes are first-order states in volts
     electrical X, bias, vcm_level, y_current, x_current, z_level;
 
+    // defaults come from the tt run of the model bench (python3 -m model.bench), Y terminal at 12.5 uA
+
     // gain resistor, the kit's own value at the corner
-    parameter real r_g = 20e3 from (0:inf);
+    parameter real r_g = 1.999e+04 from (0:inf);
 
     // current buffer: Y impedance, beta and its pole
-    parameter real r_y = 50 from (0:inf);
-    parameter real f_y = 20e6 from (0:inf);
-    parameter real c_y = 0.2e-12 from [0:inf);
-    parameter real beta = 1.0 from (0:2);
-    parameter real beta_2 = 0 from (-inf:inf);
-    parameter real beta_3 = 0 from (-inf:inf);
-    parameter real f_beta = 10e6 from (0:inf);
+    // r_y holds below the local loop's crossover f_y; above it Y rises towards r_cg, the common-gate device alone
+    parameter real r_y = 17.27 from (0:inf);
+    parameter real f_y = 1.197e+04 from (0:inf);
+    parameter real r_cg = 2693 from (0:inf);
+    parameter real c_y = 0 from [0:inf);
+    parameter real beta = 1.001 from (0:2);
+    parameter real beta_2 = 691.7 from (-inf:inf);
+    parameter real beta_3 = -2.792e+07 from (-inf:inf);
+    parameter real f_beta = 5.462e+06 from (0:inf);
+    parameter real f_beta_1 = -2.058e+04 from (-inf:inf);
+    parameter real f_beta_2 = 6.583e+08 from (-inf:inf);
 
     // X node: mirror output resistance and capacitance
-    parameter real r_x = 2e6 from (0:inf);
-    parameter real c_x = 1e-12 from [0:inf);
+    parameter real r_x = 1.878e+06 from (0:inf);
+    parameter real c_x = 1.94e-13 from [0:inf);
 
     // follower: alpha, its pole, offset, output impedance and clipping
-    parameter real alpha = 1.0 from (0:2);
-    parameter real alpha_2 = 0 from (-inf:inf);
-    parameter real alpha_3 = 0 from (-inf:inf);
-    parameter real f_alpha = 10e6 from (0:inf);
-    parameter real v_offset = 0 from (-inf:inf);
-    parameter real r_z = 10 from (0:inf);
+    parameter real alpha = 1.003 from (0:2);
+    parameter real alpha_2 = -0.01266 from (-inf:inf);
+    parameter real alpha_3 = 0.01429 from (-inf:inf);
+    parameter real f_alpha = 3.79e+06 from (0:inf);
+    parameter real f_alpha_1 = 1.43 from (-inf:inf);
+    parameter real f_alpha_2 = -1.104 from (-inf:inf);
+    parameter real v_offset = 0.006057 from (-inf:inf);
+    parameter real r_z = 0.2155 from (0:inf);
     parameter real c_z = 0.2e-12 from [0:inf);
-    parameter real z_low = 0.05 from [0:inf);
-    parameter real z_high = 0.05 from [0:inf);
+    parameter real z_low = 0.1446 from [0:inf);
+    parameter real z_high = 0.05121 from [0:inf);
     parameter real z_knee = 0.02 from (0:inf);
 
     // mid-rail driver and wake
-    parameter real mid_ratio = 0.5 from (0:1);
-    parameter real r_vcm = 100 from (0:inf);
-    parameter real vcm_slew = 2e6 from (0:inf);
-    parameter real tau_vcm = 50e-9 from (0:inf);
-    parameter real tau_bias = 100e-9 from (0:inf);
+    parameter real mid_ratio = 0.5003 from (0:1);
+    parameter real r_vcm = 11.41 from (0:inf);
+    parameter real vcm_slew = 2.184e+08 from (0:inf);
+    parameter real tau_vcm = 1.488e-07 from (0:inf);
+    parameter real tau_bias = 3.162e-11 from (0:inf);
 
     // switches, clamps and supply
     parameter real r_hold = 200 from (0:inf);
@@ -52,7 +60,14 @@ module wake_tia(IN, VCM, OUT, IREF, EN, HOLD, DRIVE, VDD, VSS);
     parameter real i_sleep = 5e-9 from [0:inf);
 
     real vdd, enable, held, driven, level, target;
-    real y_in, x_in, z_in, z_target, low, high;
+    real y_in, x_in, z_in, z_target, low, high, pole;
+
+    // poles move with the signal as ln(f) = ln(f0) + k1 x + k2 x^2, held within e^-3 to e^3 of f0
+    analog function real moved;
+        input f0, k1, k2, x;
+        real f0, k1, k2, x;
+        moved = f0 * exp(3 * tanh((k1 * x + k2 * x * x) / 3));
+    endfunction
 
     analog function real softplus;
         input x, width;
@@ -83,15 +98,17 @@ module wake_tia(IN, VCM, OUT, IREF, EN, HOLD, DRIVE, VDD, VSS);
         y_in = level * V(IN, VCM) / r_y;
         I(y_current) <+ V(y_current) - y_in * 1e6;
         I(y_current) <+ ddt(V(y_current)) / (`M_TWO_PI * f_y);
-        I(IN, VSS) <+ V(y_current) * 1e-6;
+        I(IN, VSS) <+ V(y_current) * 1e-6 + level * V(IN, VCM) / r_cg;
         I(IN, VSS) <+ (1 - level) * V(IN, VSS) / r_clamp;
         I(IN, VSS) <+ ddt(c_y * V(IN, VSS));
 
         // beta: the copy into X, with its own pole and a curvature in the current
-        x_in = V(y_current) * 1e-6;
+        // The pole is set by the conductance, not the capacitance, so that a moving pole leaves the DC copy alone.
+        x_in = V(y_current) * 1e-6 + level * V(IN, VCM) / r_cg;
+        pole = moved(f_beta, f_beta_1, f_beta_2, x_in);
         x_in = beta * x_in * (1 + beta_2 * x_in + beta_3 * x_in * x_in);
-        I(x_current) <+ V(x_current) - x_in * 1e6;
-        I(x_current) <+ ddt(V(x_current)) / (`M_TWO_PI * f_beta);
+        I(x_current) <+ (V(x_current) - x_in * 1e6) * pole / 1e7;
+        I(x_current) <+ ddt(V(x_current)) / (`M_TWO_PI * 1e7);
         I(VDD, X) <+ V(x_current) * 1e-6;
 
         // X node: gain resistor to VCM, mirror output resistance, hold switch
@@ -103,9 +120,10 @@ module wake_tia(IN, VCM, OUT, IREF, EN, HOLD, DRIVE, VDD, VSS);
 
         // alpha: Z follows X with its own pole and a curvature in the swing
         z_in = V(X, VCM);
+        pole = moved(f_alpha, f_alpha_1, f_alpha_2, z_in);
         z_in = alpha * z_in * (1 + alpha_2 * z_in + alpha_3 * z_in * z_in);
-        I(z_level) <+ V(z_level) - z_in;
-        I(z_level) <+ ddt(V(z_level)) / (`M_TWO_PI * f_alpha);
+        I(z_level) <+ (V(z_level) - z_in) * pole / 1e7;
+        I(z_level) <+ ddt(V(z_level)) / (`M_TWO_PI * 1e7);
 
         // clipping at the rails, smooth over z_knee
         low = z_low;

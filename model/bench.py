@@ -1,0 +1,272 @@
+"""Model bench: block runs of the transistors set the Verilog-A parameters, then both run tz_ac.
+
+Run as `python3 -m model.bench` from the project's root, with the sign-off tool's SIGNOFF_*
+variables set.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import analysis
+from measure.wrdata import MeasureError, emit, read_columns
+from model import extract
+
+ROOT = Path(__file__).resolve().parents[1]
+LEVELS = ("0.5u", "12.5u", "25u")
+TYPICAL_LEVEL = "12.5u"
+FIT_LOW, FIT_HIGH = 0.5e-6, 25e-6
+POLE_FIT_MAX = 10e6
+THD_FREQUENCY, THD_PERIODS, THD_SETTLE = 100e3, 10, 10
+ENABLE_AT = 100e-9
+RAMP_START, RAMP_TIME = 1e-6, 30e-6
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not set: {', '.join(missing)}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasureError("SIGNOFF_VDD is not a number") from None
+    return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), vdd
+
+
+def transistor_deck(title, header, netlist, body, control):
+    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT / 'spice/tia.spice'}",
+             f".include {ROOT / 'benches/fixture_channel.spice'}", f".include {ROOT / 'benches/fixture_static.spice'}",
+             body, ".control", "set num_threads=1", control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def model_deck(title, header, parameters, body, control):
+    card = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    lines = [title, f".include {header}",
+             f".include {ROOT / 'benches/fixture_channel.spice'}", f".include {ROOT / 'benches/fixture_static.spice'}",
+             f".model channel wake_tia {card}", "ndut IN VCM OUT IREF EN HOLD DRIVE VDD 0 channel",
+             body, ".control", "set num_threads=1", f"pre_osdi {ROOT / 'build/model/wake_tia.osdi'}",
+             control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(folder, name, text, outputs):
+    """Run one deck in batch mode; fail on any error or on a file that it did not write."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    errors = [line for line in (run.stdout + run.stderr).splitlines()
+              if "error" in line.lower() and "no error" not in line.lower()]
+    if run.returncode != 0 or errors:
+        raise MeasureError(f"{name}: ngspice failed ({errors[0].strip() if errors else f'exit {run.returncode}'}); see {name}.log")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise MeasureError(f"{name}: {output} was not written; see {name}.log")
+
+
+# block runs of the transistors
+
+CHANNEL = "xdut Y VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X tia_open"
+
+
+def dc_sweep(folder, header, netlist):
+    # a slow ramp stands in for a dc sweep: under the tool's hsa compatibility every dc point needs gmin stepping
+    body = "\n".join([CHANNEL, "vy IN Y dc 0", f"ipd VCM PDA dc 0 pwl(0 0 {RAMP_START} 0 {RAMP_START + RAMP_TIME} 30u)",
+                      ".save v(OUT) v(VCM) v(X) @r.xdut.xgain.x0.rbody[i] i(vboard)"])
+    control = "\n".join([f"tran 20n {RAMP_START + RAMP_TIME} 0 20n",
+                         "wrdata dc.txt v(OUT) v(VCM) v(X) @r.xdut.xgain.x0.rbody[i] i(vboard)"])
+    simulate(folder, "dc", transistor_deck("model bench, slow ramp of the photocurrent", header, netlist, body, control), ["dc.txt"])
+    data = read_columns(folder / "dc.txt", ["out", "vcm", "x", "gain_current", "board_current"])
+    data["scale"] = np.clip((data["scale"] - RAMP_START) / RAMP_TIME, 0, 1) * 30e-6
+    return data
+
+
+def clip_sweep(folder, header, netlist, vdd):
+    # X is driven through 1 kohm from rail to rail; the gain resistor stays on, as in the channel
+    body = "\n".join([CHANNEL, "vy IN Y dc 0", "ipd VCM PDA dc 0",
+                      f"vx X_SOURCE 0 dc 0 pwl(0 0 {RAMP_START} 0 {RAMP_START + RAMP_TIME} {vdd})", "rx X_SOURCE X 1k",
+                      ".save v(OUT)"])
+    control = "\n".join([f"tran 20n {RAMP_START + RAMP_TIME} 0 20n", "wrdata clip.txt v(OUT)"])
+    simulate(folder, "clip", transistor_deck("model bench, z clipping", header, netlist, body, control), ["clip.txt"])
+    return read_columns(folder / "clip.txt", ["out"])
+
+
+def ac_runs(folder, header, netlist):
+    """Four runs at each level: photocurrent (the tz_ac bench), and current into X, OUT and VCM."""
+    body = "\n".join([CHANNEL, "vy IN Y dc 0", "ipd VCM PDA dc 0.5u ac 1",
+                      "ix 0 X dc 0 ac 0", "iz 0 OUT dc 0 ac 0", "ivcm 0 VCM dc 0 ac 0",
+                      ".save v(Y) v(VCM) v(X) v(OUT) i(vy) i(vboard)"])
+    control = []
+    outputs = []
+    for level in LEVELS:
+        control += [f"alter ipd dc = {level}",
+                    "alter @ipd[acmag] = 1", "alter @iz[acmag] = 0",
+                    "ac dec 40 1k 1g", f"wrdata tz_{level}.txt v(OUT) v(VCM) v(X) v(Y) i(vy)", "destroy all",
+                    "alter @ipd[acmag] = 0", "alter @ix[acmag] = 1",
+                    "ac dec 40 1k 1g", f"wrdata x_{level}.txt v(X) v(VCM)", "destroy all",
+                    "alter @ix[acmag] = 0", "alter @iz[acmag] = 1",
+                    "ac dec 10 1k 100k", f"wrdata z_{level}.txt v(OUT) i(vboard)", "destroy all"]
+        outputs += [f"tz_{level}.txt", f"x_{level}.txt", f"z_{level}.txt"]
+    control += ["alter @iz[acmag] = 0", "alter @ivcm[acmag] = 1", f"alter ipd dc = {TYPICAL_LEVEL}",
+                "ac dec 10 1k 100k", "wrdata vcm.txt v(VCM)"]
+    outputs.append("vcm.txt")
+    simulate(folder, "ac", transistor_deck("model bench, block responses at three levels", header, netlist, body, "\n".join(control)), outputs)
+    runs = {}
+    for level in LEVELS:
+        runs[level] = {"tz": read_columns(folder / f"tz_{level}.txt", ["out", "vcm", "x", "y", "y_current"]),
+                       "x": read_columns(folder / f"x_{level}.txt", ["x", "vcm"]),
+                       "z": read_columns(folder / f"z_{level}.txt", ["out", "board_current"])}
+    runs["vcm"] = read_columns(folder / "vcm.txt", ["vcm"])
+    return runs
+
+
+def enable_run(folder, header, netlist, vdd):
+    # the static fixture's enable is replaced by a 2 ns edge through the same 1 kohm
+    body = "\n".join(["xdut IN VCM OUT IREF EN_PIN HOLD DRIVE VDD 0 tia",
+                      f"venable ENABLE_SOURCE 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 2e-9} {vdd})",
+                      "renable ENABLE_SOURCE EN_PIN 1k", "ipd VCM PDA dc 0", ".save v(VCM)"])
+    control = "\n".join(["tran 1n 3u 0 1n", "wrdata enable.txt v(VCM)"])
+    simulate(folder, "enable", transistor_deck("model bench, enable from power-down", header, netlist, body, control), ["enable.txt"])
+    return read_columns(folder / "enable.txt", ["vcm"])
+
+
+def low_frequency(data, name):
+    return complex(data[name][0])
+
+
+def parameters_from_blocks(dc, clip, runs, enable, vdd):
+    current = dc["scale"]
+    x = dc["x"] - dc["vcm"]
+    window = (current >= FIT_LOW) & (current <= FIT_HIGH)
+    r_g = float(np.polyfit(dc["gain_current"][window], x[window], 1)[0])
+    if not r_g > 0:
+        raise MeasureError(f"gain resistor {r_g:g} ohm is not positive")
+
+    # x node at the typical level: conductance less the gain resistor's, and the capacitance at 1 MHz
+    typical = runs[TYPICAL_LEVEL]
+    x_impedance = typical["x"]["x"] - typical["x"]["vcm"]
+    frequency = typical["x"]["scale"]
+    admittance = 1 / x_impedance
+    r_x = 1 / max(admittance[0].real - 1 / r_g, 1e-12)
+    at = int(np.argmin(np.abs(frequency - 1e6)))
+    c_x = max(admittance[at].imag / (2 * np.pi * frequency[at]), 0.0)
+
+    # beta and alpha curvature over the transimpedance range, from the dc sweep
+    beta, beta_2, beta_3 = extract.curvature(current, dc["gain_current"] + x / r_x, FIT_LOW, FIT_HIGH)
+    alpha, alpha_2, alpha_3 = extract.curvature(x, dc["out"] - dc["vcm"], x[window][0], x[window][-1])
+    v_offset = float(np.interp(0.0, x, dc["out"] - dc["vcm"]))
+
+    # y terminal, beta's and alpha's poles at each level
+    beta_poles, alpha_poles, x_levels, currents = [], [], [], []
+    y_fit = None
+    for level in LEVELS:
+        run = runs[level]["tz"]
+        frequency = run["scale"]
+        y_impedance = (run["y"] - run["vcm"]) / run["y_current"]
+        if level == TYPICAL_LEVEL:
+            y_fit = extract.fit_y_impedance(frequency, y_impedance, 20e6)
+        x_impedance = runs[level]["x"]["x"] - runs[level]["x"]["vcm"]
+        copy = (run["x"] - run["vcm"]) / run["y_current"] / x_impedance
+        follow = (run["out"] - run["vcm"]) / (run["x"] - run["vcm"])
+        beta_poles.append(extract.fit_lowpass(frequency, copy, POLE_FIT_MAX)[1])
+        alpha_poles.append(extract.fit_lowpass(frequency, follow, POLE_FIT_MAX)[1])
+        amps = float(level.rstrip("u")) * 1e-6
+        currents.append(amps)
+        x_levels.append(float(np.interp(amps, current, x)))
+    r_y, f_y, r_cg, c_y = y_fit
+    f_beta, f_beta_1, f_beta_2 = extract.moving_pole(currents, beta_poles)
+    f_alpha, f_alpha_1, f_alpha_2 = extract.moving_pole(x_levels, alpha_poles)
+
+    # z output resistance at 1 kHz, with the load's own current taken out
+    z_run = runs[TYPICAL_LEVEL]["z"]
+    r_z = float((z_run["out"][0] / (1 - z_run["board_current"][0])).real)
+    if not r_z > 0:
+        raise MeasureError(f"z output resistance {r_z:g} ohm is not positive")
+    r_vcm = float(runs["vcm"]["vcm"][0].real)
+
+    # clipping, from the ends of the rail-to-rail sweep
+    z_low = float(np.min(clip["out"]))
+    z_high = float(vdd - np.max(clip["out"]))
+
+    # enable: the driver's slew and time constant, and the bias lag that gives the measured delay
+    final = float(np.mean(enable["vcm"][enable["scale"] >= enable["scale"][-1] - 0.5e-6]))
+    vcm_slew, tau_vcm, delay = extract.enable_response(enable["scale"], enable["vcm"], ENABLE_AT, final)
+    tau_bias = extract.bias_lag(delay, final, vcm_slew, tau_vcm)
+
+    return {"r_g": r_g, "r_y": r_y, "f_y": f_y, "r_cg": r_cg, "c_y": c_y,
+            "beta": beta, "beta_2": beta_2, "beta_3": beta_3, "f_beta": f_beta, "f_beta_1": f_beta_1, "f_beta_2": f_beta_2,
+            "r_x": r_x, "c_x": c_x,
+            "alpha": alpha, "alpha_2": alpha_2, "alpha_3": alpha_3, "f_alpha": f_alpha, "f_alpha_1": f_alpha_1,
+            "f_alpha_2": f_alpha_2, "v_offset": v_offset, "r_z": r_z, "z_low": z_low, "z_high": z_high,
+            "mid_ratio": final / vdd, "r_vcm": r_vcm, "vcm_slew": vcm_slew, "tau_vcm": tau_vcm, "tau_bias": tau_bias}, \
+        {"beta_pole": beta_poles, "alpha_pole": alpha_poles}
+
+
+# the same benches on the model
+
+def model_tz(folder, header, parameters):
+    body = "\n".join(["ipd VCM PDA dc 0.5u ac 1", ".save v(OUT)"])
+    control = []
+    for level in LEVELS:
+        control += [f"alter ipd dc = {level}", "ac dec 40 1k 1g", f"wrdata model_tz_{level}.txt v(OUT)", "destroy all"]
+    simulate(folder, "model_tz", model_deck("model bench, transimpedance of the model", header, parameters, body, "\n".join(control)),
+             [f"model_tz_{level}.txt" for level in LEVELS])
+    return {level: read_columns(folder / f"model_tz_{level}.txt", ["out"]) for level in LEVELS}
+
+
+def model_thd(folder, header, parameters):
+    period = 1 / THD_FREQUENCY
+    stop = (THD_SETTLE + THD_PERIODS) * period
+    step = period / 1000
+    body = "\n".join([f"ipd VCM PDA dc 12.5u sin(12.5u 10u {THD_FREQUENCY:g})", ".save v(OUT)"])
+    control = "\n".join([f"tran {step:g} {stop:g} 0 {step:g}", "wrdata model_thd.txt v(OUT)"])
+    simulate(folder, "model_thd", model_deck("model bench, distortion of the model at 100 khz", header, parameters, body, control),
+             ["model_thd.txt"])
+    data = read_columns(folder / "model_thd.txt", ["out"])
+    return extract.thd_pct(data["scale"], data["out"], THD_FREQUENCY, THD_PERIODS), float(np.ptp(data["out"][data["scale"] > THD_SETTLE * period]))
+
+
+def main():
+    try:
+        header, netlist, folder, vdd = environment()
+        dc = dc_sweep(folder, header, netlist)
+        clip = clip_sweep(folder, header, netlist, vdd)
+        runs = ac_runs(folder, header, netlist)
+        enable = enable_run(folder, header, netlist, vdd)
+        parameters, poles = parameters_from_blocks(dc, clip, runs, enable, vdd)
+
+        model = model_tz(folder, header, parameters)
+        transistors, modelled = [], []
+        for level in LEVELS:
+            label = level.replace(".", "p")
+            reference = analysis.bandwidth(runs[level]["tz"]["scale"], runs[level]["tz"]["out"])
+            value = analysis.bandwidth(model[level]["scale"], model[level]["out"])
+            transistors.append(reference)
+            modelled.append(value)
+            emit(f"bw_transistors_{label}_mhz", reference / 1e6)
+            emit(f"bw_model_{label}_mhz", value / 1e6)
+        emit("bw_error_pct", extract.worst_error_pct(modelled, transistors))
+
+        thd, swing = model_thd(folder, header, parameters)
+        emit("thd_pct", thd)
+        emit("thd_swing_v", swing)
+
+        for name, value in parameters.items():
+            emit(f"param_{name}", value)
+        for level, beta_pole, alpha_pole in zip(LEVELS, poles["beta_pole"], poles["alpha_pole"]):
+            label = level.replace(".", "p")
+            emit(f"beta_pole_{label}_mhz", beta_pole / 1e6)
+            emit(f"alpha_pole_{label}_mhz", alpha_pole / 1e6)
+    except MeasureError as error:
+        sys.exit(f"model: {error}")
+
+
+if __name__ == "__main__":
+    main()
