@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # the post scripts that signoff runs find this python first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl model setup test layout picture flow signoff pulse crossings review-r1 review-r4 review-r8 hold-sweep datasheet clean
+.PHONY: all rtl model setup test layout picture flow signoff pulse crossings review-r1 review-r4 review-r8 hold-sweep datasheet model-defaults clean
 
 all: setup rtl model layout
 
@@ -47,6 +47,11 @@ model: build/model/wake_tia.osdi
 build/model/wake_tia.osdi: model/wake_tia.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# the model's defaults from a model bench run at tt; the sequencer's bench runs the model at them
+model-defaults: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/signoff/model-defaults
+	$(VENV)/bin/python -m model.defaults build/signoff/model-defaults/spec/model/tt/command.log
 
 test: setup
 	$(VENV)/bin/python -m pytest -q tests

@@ -20,9 +20,13 @@ LEVELS = ("0.5u", "12.5u", "25u")
 TYPICAL_LEVEL = "12.5u"
 FIT_LOW, FIT_HIGH = 0.5e-6, 25e-6
 POLE_FIT_MAX = 10e6
+RESPONSE_FIT_MAX = 20e6
 THD_FREQUENCY, THD_PERIODS, THD_SETTLE = 100e3, 10, 10
 ENABLE_AT = 100e-9
 RAMP_START, RAMP_TIME = 1e-6, 30e-6
+
+# the photodiode of benches/fixture_channel.spice
+PD_CAPACITANCE, PD_SHUNT, PD_SERIES = 10e-12, 50e6, 50.0
 
 
 def environment():
@@ -73,7 +77,7 @@ def simulate(folder, name, text, outputs):
 
 # block runs of the transistors
 
-CHANNEL = "xdut Y VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X tia_open"
+CHANNEL = "xdut Y VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD tia_open"
 
 
 def dc_sweep(folder, header, netlist):
@@ -99,7 +103,7 @@ def clip_sweep(folder, header, netlist, vdd):
 
 
 def ac_runs(folder, header, netlist):
-    """Four runs at each level: photocurrent (the tz_ac bench), and current into X, OUT and VCM."""
+    """At each level the photocurrent (the tz_ac bench) and current into X and OUT; current into VCM at one."""
     body = "\n".join([CHANNEL, "vy IN Y dc 0", "ipd VCM PDA dc 0.5u ac 1",
                       "ix 0 X dc 0 ac 0", "iz 0 OUT dc 0 ac 0", "ivcm 0 VCM dc 0 ac 0",
                       ".save v(Y) v(VCM) v(X) v(OUT) i(vy) i(vboard)"])
@@ -115,7 +119,7 @@ def ac_runs(folder, header, netlist):
                     "ac dec 10 1k 100k", f"wrdata z_{level}.txt v(OUT) i(vboard)", "destroy all"]
         outputs += [f"tz_{level}.txt", f"x_{level}.txt", f"z_{level}.txt"]
     control += ["alter @iz[acmag] = 0", "alter @ivcm[acmag] = 1", f"alter ipd dc = {TYPICAL_LEVEL}",
-                "ac dec 10 1k 100k", "wrdata vcm.txt v(VCM)"]
+                "ac dec 40 1k 1g", "wrdata vcm.txt v(VCM) v(X) v(Y) i(vy)"]
     outputs.append("vcm.txt")
     simulate(folder, "ac", transistor_deck("model bench, block responses at three levels", header, netlist, body, "\n".join(control)), outputs)
     runs = {}
@@ -123,7 +127,7 @@ def ac_runs(folder, header, netlist):
         runs[level] = {"tz": read_columns(folder / f"tz_{level}.txt", ["out", "vcm", "x", "y", "y_current"]),
                        "x": read_columns(folder / f"x_{level}.txt", ["x", "vcm"]),
                        "z": read_columns(folder / f"z_{level}.txt", ["out", "board_current"])}
-    runs["vcm"] = read_columns(folder / "vcm.txt", ["vcm"])
+    runs["vcm"] = read_columns(folder / "vcm.txt", ["vcm", "x", "y", "y_current"])
     return runs
 
 
@@ -163,33 +167,50 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd):
     alpha, alpha_2, alpha_3 = extract.curvature(x, dc["out"] - dc["vcm"], x[window][0], x[window][-1])
     v_offset = float(np.interp(0.0, x, dc["out"] - dc["vcm"]))
 
-    # y terminal, beta's and alpha's poles at each level
-    beta_poles, alpha_poles, x_levels, currents = [], [], [], []
-    y_fit = None
+    # y terminal and its reference: a first guess against VCM, the reference from the run that drives
+    # VCM, then the terminal at each level against that reference
+    run = typical["tz"]
+    frequency = run["scale"]
+    y_fit = extract.fit_y_terminal(frequency, (run["y"] - run["vcm"]) / run["y_current"], POLE_FIT_MAX * 2)
+    driven = runs["vcm"]
+    reference = (driven["y"] - driven["y_current"] * extract.y_terminal(frequency, *y_fit)) / driven["vcm"]
+    f_reference = extract.fit_lowpass(frequency, reference, POLE_FIT_MAX)[1]
+    following = 1 / (1 + 1j * frequency / f_reference)
+    y_fits = [extract.fit_y_terminal(frequency, (runs[level]["tz"]["y"] - following * runs[level]["tz"]["vcm"])
+                                     / runs[level]["tz"]["y_current"], POLE_FIT_MAX * 2) for level in LEVELS]
+
+    # mid-rail driver: what the injected current and the channel's returns leave to it
+    s = 2j * np.pi * frequency
+    cathode = driven["y"] + PD_SERIES * driven["y_current"] - driven["vcm"]
+    returned = (driven["x"] - driven["vcm"]) / r_g + cathode * (s * PD_CAPACITANCE + 1 / PD_SHUNT)
+    r_vcm, f_vcm, r_vcm_high, f_vcm_high, c_vcm = extract.fit_y_terminal(frequency, driven["vcm"] / (1 + returned), RESPONSE_FIT_MAX)
+
+    # beta and alpha at each level, second order with a zero
+    x_model = 1 / (1 / r_g + 1 / r_x + s * c_x)
+    beta_fits, alpha_fits, x_levels, currents = [], [], [], []
     for level in LEVELS:
         run = runs[level]["tz"]
-        frequency = run["scale"]
-        y_impedance = (run["y"] - run["vcm"]) / run["y_current"]
-        if level == TYPICAL_LEVEL:
-            y_fit = extract.fit_y_impedance(frequency, y_impedance, 20e6)
-        x_impedance = runs[level]["x"]["x"] - runs[level]["x"]["vcm"]
-        copy = (run["x"] - run["vcm"]) / run["y_current"] / x_impedance
-        follow = (run["out"] - run["vcm"]) / (run["x"] - run["vcm"])
-        beta_poles.append(extract.fit_lowpass(frequency, copy, POLE_FIT_MAX)[1])
-        alpha_poles.append(extract.fit_lowpass(frequency, follow, POLE_FIT_MAX)[1])
+        copy = (run["x"] - run["vcm"]) / run["y_current"] / x_model
+        beta_fits.append(extract.fit_response(frequency, copy / copy[0], RESPONSE_FIT_MAX)[1:])
+        alpha_fits.append(extract.fit_response(frequency, run["out"] / run["x"], RESPONSE_FIT_MAX)[1:])
         amps = float(level.rstrip("u")) * 1e-6
         currents.append(amps)
         x_levels.append(float(np.interp(amps, current, x)))
-    r_y, f_y, r_cg, c_y = y_fit
-    f_beta, f_beta_1, f_beta_2 = extract.moving_pole(currents, beta_poles)
-    f_alpha, f_alpha_1, f_alpha_2 = extract.moving_pole(x_levels, alpha_poles)
+
+    def moving(name, levels, fits):
+        poles, zeros, f0s, qs = zip(*fits)
+        found = {}
+        for key, values, fit in ((f"f_{name}_pole", poles, extract.moving_pole), (f"t_{name}", zeros, extract.moving_value),
+                                 (f"f_{name}", f0s, extract.moving_pole), (f"q_{name}", qs, extract.moving_pole)):
+            value, value_1, value_2 = fit(levels, values)
+            found.update({key: value, f"{key}_1": value_1, f"{key}_2": value_2})
+        return found
 
     # z output resistance at 1 kHz, with the load's own current taken out
     z_run = runs[TYPICAL_LEVEL]["z"]
     r_z = float((z_run["out"][0] / (1 - z_run["board_current"][0])).real)
     if not r_z > 0:
         raise MeasureError(f"z output resistance {r_z:g} ohm is not positive")
-    r_vcm = float(runs["vcm"]["vcm"][0].real)
 
     # clipping, from the ends of the rail-to-rail sweep
     z_low = float(np.min(clip["out"]))
@@ -200,13 +221,19 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd):
     vcm_slew, tau_vcm, delay = extract.enable_response(enable["scale"], enable["vcm"], ENABLE_AT, final)
     tau_bias = extract.bias_lag(delay, final, vcm_slew, tau_vcm)
 
-    return {"r_g": r_g, "r_y": r_y, "f_y": f_y, "r_cg": r_cg, "c_y": c_y,
-            "beta": beta, "beta_2": beta_2, "beta_3": beta_3, "f_beta": f_beta, "f_beta_1": f_beta_1, "f_beta_2": f_beta_2,
-            "r_x": r_x, "c_x": c_x,
-            "alpha": alpha, "alpha_2": alpha_2, "alpha_3": alpha_3, "f_alpha": f_alpha, "f_alpha_1": f_alpha_1,
-            "f_alpha_2": f_alpha_2, "v_offset": v_offset, "r_z": r_z, "z_low": z_low, "z_high": z_high,
-            "mid_ratio": final / vdd, "r_vcm": r_vcm, "vcm_slew": vcm_slew, "tau_vcm": tau_vcm, "tau_bias": tau_bias}, \
-        {"beta_pole": beta_poles, "alpha_pole": alpha_poles}
+    parameters = {"r_g": r_g, "f_reference": f_reference, "f_y": y_fits[LEVELS.index(TYPICAL_LEVEL)][1],
+                  "beta": beta, "beta_2": beta_2, "beta_3": beta_3, "r_x": r_x, "c_x": c_x,
+                  "alpha": alpha, "alpha_2": alpha_2, "alpha_3": alpha_3,
+                  "v_offset": v_offset, "r_z": r_z, "z_low": z_low, "z_high": z_high,
+                  "mid_ratio": final / vdd, "r_vcm": r_vcm, "f_vcm": f_vcm, "r_vcm_high": r_vcm_high,
+                  "f_vcm_high": f_vcm_high, "c_vcm": c_vcm,
+                  "vcm_slew": vcm_slew, "tau_vcm": tau_vcm, "tau_bias": tau_bias}
+    for index, name in ((0, "r_y"), (2, "r_cg"), (3, "f_cg"), (4, "c_y")):
+        value, value_1, value_2 = extract.moving_pole(currents, [fit[index] for fit in y_fits])
+        parameters.update({name: value, f"{name}_1": value_1, f"{name}_2": value_2})
+    parameters.update(moving("beta", currents, beta_fits))
+    parameters.update(moving("alpha", x_levels, alpha_fits))
+    return parameters, {"beta_pole": [fit[2] for fit in beta_fits], "alpha_pole": [fit[2] for fit in alpha_fits]}
 
 
 # the same benches on the model
@@ -252,7 +279,12 @@ def main():
             modelled.append(value)
             emit(f"bw_transistors_{label}_mhz", reference / 1e6)
             emit(f"bw_model_{label}_mhz", value / 1e6)
-        emit("bw_error_pct", extract.worst_error_pct(modelled, transistors))
+
+        # the bandwidth is the worst of the three levels, as tz_ac gives it
+        emit("bw_transistors_mhz", min(transistors) / 1e6)
+        emit("bw_model_mhz", min(modelled) / 1e6)
+        emit("bw_error_pct", 100 * abs(min(modelled) - min(transistors)) / min(transistors))
+        emit("bw_level_error_pct", extract.worst_error_pct(modelled, transistors))
 
         thd, swing = model_thd(folder, header, parameters)
         emit("thd_pct", thd)
@@ -262,8 +294,8 @@ def main():
             emit(f"param_{name}", value)
         for level, beta_pole, alpha_pole in zip(LEVELS, poles["beta_pole"], poles["alpha_pole"]):
             label = level.replace(".", "p")
-            emit(f"beta_pole_{label}_mhz", beta_pole / 1e6)
-            emit(f"alpha_pole_{label}_mhz", alpha_pole / 1e6)
+            emit(f"beta_f0_{label}_mhz", beta_pole / 1e6)
+            emit(f"alpha_f0_{label}_mhz", alpha_pole / 1e6)
     except MeasureError as error:
         sys.exit(f"model: {error}")
 

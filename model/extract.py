@@ -45,17 +45,73 @@ def fit_lowpass(frequency, response, f_max):
     return float(found.x[0]), float(found.x[1])
 
 
-def y_admittance(frequency, r_y, f_y, r_cg, c_y):
-    """Admittance of the Y terminal as the model builds it."""
+def response(frequency, gain, f_pole, tz, f0, q):
+    """Response g (1 + s tz) / ((1 + s / wp) (1 + s / (q w0) + s^2 / w0^2)) of the model's beta and alpha."""
     s = 2j * np.pi * np.asarray(frequency, float)
-    return 1 / (r_y * (1 + s / (2 * np.pi * f_y))) + 1 / r_cg + s * c_y
+    w0 = 2 * np.pi * f0
+    return gain * (1 + s * tz) / ((1 + s / (2 * np.pi * f_pole)) * (1 + s / (q * w0) + (s / w0) ** 2))
 
 
-def fit_y_impedance(frequency, impedance, f_max):
-    """r_y, f_y, r_cg and c_y of the model's Y terminal fitted to a measured impedance up to f_max.
+def fit_response(frequency, measured, f_max):
+    """Gain, pole, zero time constant, f0 and q of the model's beta or alpha fitted up to f_max.
 
-    Below the local loop's crossover f_y the terminal is r_y; above it the impedance rises like an
-    inductor until the common-gate device alone (r_cg) takes over, and c_y shunts it at the top.
+    The gain is the response at the lowest frequency. The shape is fitted from f_max / 200 up, where
+    the poles lie, so that the flat part below does not outweigh them. The zero's time constant
+    may take either sign. The fit starts from a grid of pole, zero, f0 and q, and the best end
+    point is kept.
+    """
+    frequency, measured = _window(frequency, measured, f_max)
+    gain = measured[0]
+    if gain.real <= 0:
+        raise MeasureError("the response is not positive at the lowest frequency")
+    gain = abs(gain)
+    band = frequency >= f_max / 200
+    if band.sum() < 5:
+        raise MeasureError(f"fewer than five points from {f_max / 200:g} to {f_max:g} Hz")
+    frequency, measured = frequency[band], measured[band]
+
+    def residual(point):
+        return _log_residual(measured, response(frequency, gain, *point))
+
+    low, high = f_max / 200, 1e3 * f_max
+    best = None
+    for pole_start in (f_max / 10, f_max / 3):
+        for zero_share in (0.0, 0.5, 0.9):
+            for f0_start in (f_max / 2, 2 * f_max):
+                for q_start in (0.3, 0.7, 1.5):
+                    start = [pole_start, zero_share / pole_start, f0_start, q_start]
+                    found = least_squares(residual, start, x_scale=[f_max, 1 / f_max, f_max, 1.0],
+                                          bounds=([low, -10 / low, low, 0.05], [high, 10 / low, high, 20.0]))
+                    if found.success and (best is None or found.cost < best.cost):
+                        best = found
+    if best is None:
+        raise MeasureError("response fit failed")
+    return (float(gain),) + tuple(float(value) for value in best.x)
+
+
+def moving_value(levels, values):
+    """c0, k1 and k2 of c = c0 + k1 x + k2 x^2 through values found at three or more levels."""
+    levels, values = _checked(np.asarray(levels, float), np.asarray(values, float))
+    if len(levels) < 3 or len(set(levels)) != len(levels):
+        raise MeasureError("a moving value needs three distinct levels")
+    k2, k1, offset = np.polyfit(levels, values, 2)
+    return float(offset), float(k1), float(k2)
+
+
+def y_terminal(frequency, r_y, f_y, r_cg, f_cg, c_y):
+    """Impedance of the Y terminal as the model builds it."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    admittance = (1 / (r_y * (1 + s / (2 * np.pi * f_y))) + 1 / r_cg) / (1 + s / (2 * np.pi * f_cg))
+    return 1 / (admittance + s * c_y)
+
+
+def fit_y_terminal(frequency, impedance, f_max):
+    """r_y, f_y, r_cg, f_cg and c_y of the model's Y terminal fitted to a measured impedance up to f_max.
+
+    Below the local loop's crossover f_y the terminal is r_y. Above it the impedance rises like an
+    inductor until the common-gate device alone (r_cg) takes over, whose current falls off above
+    f_cg, and c_y shunts it at the top. c_y is held above 0.1 fF so that it can move with the level
+    as a ratio.
     """
     frequency, impedance = _window(frequency, impedance, f_max)
     low = abs(impedance[0])
@@ -64,15 +120,19 @@ def fit_y_impedance(frequency, impedance, f_max):
         raise MeasureError("the Y impedance is not a positive resistance rising with frequency")
 
     def residual(point):
-        return _log_residual(impedance, 1 / y_admittance(frequency, *point))
+        return _log_residual(impedance, y_terminal(frequency, *point))
 
-    start = [low, frequency[1] * 10, high, 0.0]
-    found = least_squares(residual, start, x_scale=[low, frequency[1] * 10, high, 1e-13],
-                          bounds=([low / 10, frequency[0] / 10, low, 0.0],
-                                  [low * 10, 10 * f_max, 1e3 * high, 1e-10]))
-    if not found.success:
-        raise MeasureError(f"Y impedance fit failed: {found.message}")
-    return tuple(float(value) for value in found.x)
+    best = None
+    for f_cg in (f_max / 4, f_max, 10 * f_max):
+        start = [low, frequency[1] * 10, high, f_cg, 1e-13]
+        found = least_squares(residual, start, x_scale=[low, frequency[1] * 10, high, f_max, 1e-13],
+                              bounds=([low / 10, frequency[0] / 10, low, frequency[1], 1e-16],
+                                      [low * 10, 10 * f_max, 1e3 * high, 1e4 * f_max, 1e-10]))
+        if found.success and (best is None or found.cost < best.cost):
+            best = found
+    if best is None:
+        raise MeasureError("Y terminal fit failed")
+    return tuple(float(value) for value in best.x)
 
 
 def curvature(x, y, low, high):

@@ -27,13 +27,58 @@ def test_lowpass_fit_rejects_inverted_and_garbled_input():
         extract.fit_lowpass(FREQUENCY[:3], garbled[:3], 20e6)
 
 
-def test_y_impedance_fit_recovers_the_model_terminal():
-    impedance = 1 / extract.y_admittance(FREQUENCY, 18.0, 12e3, 2.7e3, 0.1e-12)
-    r_y, f_y, r_cg, c_y = extract.fit_y_impedance(FREQUENCY, impedance, 20e6)
+def test_y_terminal_fit_recovers_the_model_terminal():
+    impedance = extract.y_terminal(FREQUENCY, 18.0, 12e3, 2.7e3, 15e6, 1.5e-12)
+    r_y, f_y, r_cg, f_cg, c_y = extract.fit_y_terminal(FREQUENCY, impedance, 20e6)
     assert r_y == pytest.approx(18.0, rel=1e-3)
     assert f_y == pytest.approx(12e3, rel=1e-3)
-    assert r_cg == pytest.approx(2.7e3, rel=1e-3)
-    assert c_y == pytest.approx(0.1e-12, rel=1e-2)
+    assert r_cg == pytest.approx(2.7e3, rel=1e-2)
+    assert f_cg == pytest.approx(15e6, rel=2e-2)
+    assert c_y == pytest.approx(1.5e-12, rel=2e-2)
+
+
+def test_y_terminal_fit_rejects_a_falling_impedance():
+    with pytest.raises(MeasureError):
+        extract.fit_y_terminal(FREQUENCY, 1 / extract.y_terminal(FREQUENCY, 18.0, 12e3, 2.7e3, 15e6, 1.5e-12), 20e6)
+
+
+def test_response_fit_recovers_pole_zero_and_pair():
+    measured = extract.response(FREQUENCY, 0.99, 3e6, 1 / (2 * np.pi * 6e6), 20e6, 0.8)
+    gain, f_pole, tz, f0, q = extract.fit_response(FREQUENCY, measured, 40e6)
+    assert gain == pytest.approx(0.99, rel=1e-6)
+    fitted = extract.response(FREQUENCY, gain, f_pole, tz, f0, q)
+    band = FREQUENCY <= 40e6
+    assert np.max(np.abs(fitted[band] / measured[band] - 1)) < 1e-3
+    assert f_pole == pytest.approx(3e6, rel=1e-2)
+
+
+def test_response_fit_tells_a_slow_pole_from_a_fast_one():
+    slow = extract.fit_response(FREQUENCY, extract.response(FREQUENCY, 1.0, 2e6, 0.0, 30e6, 0.7), 40e6)
+    fast = extract.fit_response(FREQUENCY, extract.response(FREQUENCY, 1.0, 4e6, 0.0, 30e6, 0.7), 40e6)
+    assert slow[1] == pytest.approx(2e6, rel=1e-2)
+    assert fast[1] == pytest.approx(4e6, rel=1e-2)
+
+
+def test_response_fit_rejects_garbled_and_short_input():
+    measured = extract.response(FREQUENCY, 1.0, 3e6, 0.0, 20e6, 0.8)
+    with pytest.raises(MeasureError):
+        extract.fit_response(FREQUENCY, -measured, 40e6)
+    garbled = measured.copy()
+    garbled[50] = np.nan
+    with pytest.raises(MeasureError):
+        extract.fit_response(FREQUENCY, garbled, 40e6)
+    with pytest.raises(MeasureError):
+        extract.fit_response(FREQUENCY[:4], measured[:4], 40e6)
+
+
+def test_moving_value_passes_through_three_levels():
+    levels = [0.5e-6, 12.5e-6, 25e-6]
+    values = [2e-8, -1e-9, 5e-9]
+    c0, k1, k2 = extract.moving_value(levels, values)
+    for level, value in zip(levels, values):
+        assert c0 + k1 * level + k2 * level ** 2 == pytest.approx(value, abs=1e-15)
+    with pytest.raises(MeasureError):
+        extract.moving_value([1.0, 1.0, 2.0], values)
 
 
 # curvature and moving poles
@@ -129,3 +174,23 @@ def test_enable_response_rejects_a_falling_or_unsettled_record():
         extract.enable_response(time, 0.9 - 0.5 * time / 1e-6, 0.0, 0.4)
     with pytest.raises(MeasureError):
         extract.enable_response(time, 0.9 * time / 1e-6, 0.0, 1.0)
+
+
+# defaults written from a run
+
+def test_defaults_rewrite_only_named_parameters():
+    from model import defaults
+    source = "    parameter real r_g = 20e3 from (0:inf);\n    parameter real r_x = 2e6 from (0:inf);\n"
+    values = defaults.parameters("bw_error_pct = 1.0\nparam_r_g = 19992\n")
+    assert values == {"r_g": 19992.0}
+    rewritten = defaults.rewrite(source, values)
+    assert "parameter real r_g = 19992 from" in rewritten
+    assert "parameter real r_x = 2e6 from" in rewritten
+
+
+def test_defaults_reject_an_unknown_parameter_and_an_empty_log():
+    from model import defaults
+    with pytest.raises(ValueError):
+        defaults.rewrite("    parameter real r_g = 20e3 from (0:inf);\n", {"r_nokit": 1.0})
+    with pytest.raises(ValueError):
+        defaults.parameters("bw_error_pct = 1.0\n")
