@@ -191,6 +191,6 @@ def test_defaults_rewrite_only_named_parameters():
 def test_defaults_reject_an_unknown_parameter_and_an_empty_log():
     from model import defaults
     with pytest.raises(ValueError):
-        defaults.rewrite("    parameter real r_g = 20e3 from (0:inf);\n", {"r_nokit": 1.0})
+        defaults.rewrite("    parameter real r_g = 20e3 from (0:inf);\n", {"r_unknown": 1.0})
     with pytest.raises(ValueError):
         defaults.parameters("bw_error_pct = 1.0\n")
