@@ -99,7 +99,7 @@ crossings: all
 RUN := build/signoff/wake/spec
 datasheet: setup
 	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
-	$(VENV)/bin/python doc/results_table.py $(RUN)/values.csv > doc/results.rst
+	$(VENV)/bin/python doc/results_table.py rst $(RUN)/values.csv > doc/results.rst
 	$(VENV)/bin/python doc/curves.py $(RUN) doc
 
 # wake against the hold count at every corner, outside CI, for the datasheet

@@ -6,7 +6,8 @@ the plan. Each finding below gives the failing case, its severity, the fix that 
 reason for none, and the test or run that covers it. A second reading of the plan against the
 specification added three cases (S1 to S3). The first transistor-level cut then showed three of the
 planned fixes to be wrong or unworkable (F1 to F3). A review of that cut found four faults (V1 to V4),
-and the change of the follower that V1 asked for was read once more for faults (W1 to W4).
+and the change of the follower that V1 asked for was read once more for faults (W1 to W4). The
+model and the sequencer were read for faults once they ran (M1 to M3, L1 and L2).
 
 Findings on the plan
 --------------------
@@ -247,3 +248,58 @@ Review of the first cut and of the follower change
      - minor
      - The core's limits were locked before the layout.
      - signoff lock, and signoff run on signoff/vcii.toml.
+
+Findings in the model and the logic
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The first model missed the transistors' bandwidth by 25 to 57 % over the corners. Its Y
+       terminal was referenced to VCM at every frequency, Z followed X - VCM rather than X, beta and
+       alpha had one pole each, and the mid-rail driver was a resistor taken at 1 kHz. At a few MHz
+       VCM moves by more than 1 kohm times the photocurrent, and the Y node does not follow it.
+     - serious
+     - Y is referenced to VCM through the loop's bandwidth (f_reference, from a run that drives
+       VCM), the driver's impedance is fitted up to 20 MHz with the channel's own returns taken
+       out, beta and alpha each have a lag with a zero and a second-order section fitted in the
+       channel at 0.5, 12.5 and 25 uA, and the Y terminal moves with the input level.
+     - model bench, bw_error_pct at every corner, with bw_level_error_pct printed for each level.
+   * - M2
+     - At 25 uA the transistors' transimpedance falls only from -2.5 dB at 6 MHz to -3.0 dB at 8 MHz
+       at tt, so an error of a few percent in magnitude there moves that level's -3 dB point by
+       megahertz.
+     - minor
+     - The row compares the bandwidth as tz_ac gives it, the worst of the three levels, which is the
+       channel's bandwidth figure. Each level's error is printed beside it as bw_level_error_pct and
+       recorded in the datasheet.
+     - model bench, bw_level_error_pct.
+   * - M3
+     - The model takes the follower's output resistance at 1 kHz and no output capacitance, so a
+       load on OUT beyond the specified one is not followed.
+     - minor
+     - None in the model. The planted fault out_wire_in_picofarads (50 pF on OUT) shows the miss
+       through the model bench at ss_cold.
+     - [[fault]] out_wire_in_picofarads.
+   * - L1
+     - EN_REQ is sampled by one flip-flop, so a request from another clock domain can be caught
+       metastable.
+     - serious
+     - No synchroniser, because it would add two cycles to the wake. The datasheet requires EN_REQ
+       from logic on CLK, and the flow times it as such an input.
+     - seq_flow (input delay on EN_REQ at the slow and fast corners), ``make review-r8``.
+   * - L2
+     - For hold counts of 1 to 4, HOLD falls and DRIVE rises on the same edge, so the follower can
+       start to drive OUT while X is still tied to VCM.
+     - minor
+     - None needed: X is then at VCM, so OUT moves only by VCM's distance from the board's
+       mid-rail, and it does so during the edge.
+     - seq_bench checks OUT within 20 mV of mid-rail while HOLD is above 90 % of VDD; ``make
+       hold-sweep`` runs the wake bench at every count and corner.

@@ -184,9 +184,15 @@ rail), which step from point to point without it, and a corner takes about 28 s.
 Model bandwidth at full scale
 -----------------------------
 
-The first cut of the model bench reads a bw_error_pct of 25 to 57 % over the five corners, against
-15 %. The model lies 5 to 28 % under the transistors at 0.5 and 12.5 uA, and at 25 uA the transistors
-hold a shelf near 0.75 of their low-frequency gain up to 8 MHz (7.9 MHz at tt), where the model
-rolls off at 3.9 MHz. Read against VCM instead of ground, the transistors' bandwidth at 25 uA falls
-from 7.9 to 6.0 MHz, so the mid-rail driver's own response carries part of the shelf, and the model
-takes that driver's impedance at 1 kHz only. The row stays open in signoff/pending.
+The first cut of the model bench read a bw_error_pct of 25 to 57 % over the five corners, against
+15 %. The model lay 5 to 28 % under the transistors at 0.5 and 12.5 uA, and at 25 uA the transistors
+held a shelf near 0.75 of their low-frequency gain up to 8 MHz (7.9 MHz at tt), where the model
+rolled off at 3.9 MHz. A comparison of each node in the channel at tt found three causes. VCM moves
+by more than 1 kohm times the photocurrent at a few MHz, and the Y node does not follow it there,
+while the model referred Y and Z to VCM at every frequency. beta and alpha are not single poles:
+alpha at 12.5 and 25 uA has a shelf near 0.6 from 6 MHz and a resonance near 20 MHz. The Y
+terminal's impedance falls by a fifth from 0.5 to 25 uA. The model now refers Y to VCM through the
+loop's bandwidth, Z follows X itself, beta and alpha each have a lag with a zero and a second-order
+section fitted in the channel at each level, the Y terminal and the driver's impedance are fitted
+up to 20 MHz, and the Y terminal moves with the input level. The model bench then read 1.0 to 7.5 %
+on the bandwidth over the corners, with the worst single level 10 to 26 % off.

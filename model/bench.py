@@ -248,6 +248,15 @@ def model_tz(folder, header, parameters):
     return {level: read_columns(folder / f"model_tz_{level}.txt", ["out"]) for level in LEVELS}
 
 
+def model_dc(folder, header, parameters):
+    body = "\n".join(["ipd VCM PDA dc 0", ".save v(OUT)"])
+    control = "\n".join(["dc ipd 0 30u 0.25u", "wrdata model_dc.txt v(OUT)"])
+    simulate(folder, "model_dc", model_deck("model bench, dc transfer of the model", header, parameters, body, control),
+             ["model_dc.txt"])
+    data = read_columns(folder / "model_dc.txt", ["out"])
+    return abs(analysis.slope_error_pct(data["scale"], data["out"], parameters["r_g"], FIT_LOW, FIT_HIGH))
+
+
 def model_thd(folder, header, parameters):
     period = 1 / THD_FREQUENCY
     stop = (THD_SETTLE + THD_PERIODS) * period
@@ -279,6 +288,10 @@ def main():
             modelled.append(value)
             emit(f"bw_transistors_{label}_mhz", reference / 1e6)
             emit(f"bw_model_{label}_mhz", value / 1e6)
+
+        # the model's own figures of tz_dc and tz_ac
+        emit("model_slope_error_pct", model_dc(folder, header, parameters))
+        emit("model_peaking_db", max(analysis.peaking_db(model[level]["scale"], model[level]["out"]) for level in LEVELS))
 
         # the bandwidth is the worst of the three levels, as tz_ac gives it
         emit("bw_transistors_mhz", min(transistors) / 1e6)

@@ -1,0 +1,407 @@
+==========================================
+baftia-wake: duty-cycled photodiode channel
+==========================================
+
+baftia-wake is a 20 kΩ transimpedance channel in SKY130 for the photodiode of a wrist-worn
+heart-rate and SpO2 chip. It wakes from full power-down to within 1% of its final output in
+@@WAKE µs or less at every corner, so the chip can sleep between LED pulses. The channel is a
+second-generation voltage conveyor (VCII) closed as a transimpedance amplifier. The photodiode
+works into the low impedance of the Y terminal, which a regulated common-gate loop holds at
+mid-rail. That loop is compensated for the photodiode's 10 pF, but it crosses over far above the
+channel's bandwidth, so the compensation costs no settling time. An op-amp TIA in the same place
+would need compensation against the photodiode capacitance and tens of microseconds to come out of
+power-down.
+
+Design
+======
+
+.. code-block:: text
+
+    IN (Y) --[ cbuf: class-AB regulated CG ]--X--+--[ vbuf: follower, switched at VHIGH/VLOW ]--+-- OUT (Z)
+    PD anode                                      R_G 20k                                         |  10k || 10p
+               |                                  |  HOLD switch X-VCM                            |  to board
+    PD cathode +------ VCM -----------------------+                                                  mid-rail
+                        |
+                [ vcm: unity-gain driver ]
+                        |
+    [ ladder: VHIGH, MID, VLOW, power-down ]   [ bias: IREF 10 uA, cascode lines, pull-downs ]
+          EN, HOLD, DRIVE <- wake_seq (8 MHz CLK, HOLD_CYCLES pins) -> READY
+
+Photocurrent enters IN, the Y terminal, and the current buffer copies it out of X into the gain
+resistor R_G, a 20 kΩ res_high_po resistor returned to VCM. The follower copies X to OUT, the Z
+terminal, so OUT = VCM + β·α·I(IN)·R_G. The gain resistor returns the copy to VCM and the
+photodiode draws it back out, so the mid-rail driver carries only the difference.
+
+The current buffer (``cbuf``) is a class-AB regulated common-gate stage. An NMOS error pair in its
+own p-well compares Y with VCM and drives the gate of the common-gate device M3, an nfet in an
+isolated p-well with its body on Y. A floating class-AB reference drives the complementary
+pull-down M4 at Y. Low-voltage mirrors copy the M3 current and the M4 current (through a replica)
+into X. A 1.8 pF capacitor from the loop's output to VCM gives the loop its margin with the
+photodiode attached.
+
+The follower (``vbuf``) is closed from ZS in every region. Between the ladder's taps an isolated
+NMOS pair drives a class-AB output. Above VHIGH the rail device MH7 joins the output while the NMOS
+pair stays the input, so no input offset changes inside the transimpedance range. Below VLOW a
+PMOS pair takes over the input and ML7 joins the output. Two current comparators switch the rail
+devices, each through a series switch.
+
+The mid-rail driver (``vcm``) buffers the ladder's MID tap onto VCM with a class-AB output, so it can
+charge VCM quickly at wake. The bias block (``bias``) takes the 10 µA reference current into cascode
+mirrors and hands 2.5 µA units to every current source. The ladder (``ladder``) is a res_high_po
+string that sets MID at VDD/2, VHIGH at 0.6·VDD and VLOW at 0.46·VDD. EN low opens the ladder, pulls
+every bias line to its rail, and clamps IN and VCM to VSS.
+
+The wake-up sequencer ``wake_seq`` (SystemVerilog, 13 flip-flops) turns a request into the channel's
+EN, HOLD and DRIVE and raises READY once OUT has settled.
+
+Pins
+====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Pin
+     - Kind
+     - Function
+   * - IN
+     - analog input
+     - Photodiode anode, held at VCM by the current buffer
+   * - VCM
+     - analog output
+     - Buffered mid-rail, photodiode cathode and gain-resistor return
+   * - OUT
+     - analog output
+     - VCM + I(IN)·R_G, into 10 kΩ ∥ 10 pF returned to the board's mid-rail
+   * - IREF
+     - analog input
+     - 10 µA reference current, sunk by the bias block
+   * - EN
+     - logic input
+     - 1 runs the channel, 0 is full power-down
+   * - HOLD
+     - logic input
+     - 1 ties X to VCM, so OUT follows mid-rail
+   * - DRIVE
+     - logic input
+     - 1 lets the follower drive OUT, 0 leaves OUT to the load
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+The sequencer's pins:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Pin
+     - Kind
+     - Function
+   * - CLK
+     - input
+     - 8 MHz clock
+   * - RESET_N
+     - input
+     - Asynchronous reset, active low: EN = 0, HOLD = 1, DRIVE = 0, READY = 0
+   * - EN_REQ
+     - input
+     - 1 requests a wake, 0 puts the channel to sleep; must come from logic on CLK
+   * - HOLD_CYCLES[3:0]
+     - input
+     - Length of the hold in cycles, taken on the edge that starts the wake
+   * - EN, HOLD, DRIVE
+     - output
+     - To the channel's pins of the same names
+   * - READY
+     - output
+     - 1 once OUT may be sampled
+
+Operating conditions
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 85 °C
+   * - Photocurrent
+     - 0 to 25 µA, linear fit over 0.5 to 25 µA
+   * - Photodiode
+     - 10 pF, 50 MΩ shunt, 50 Ω series
+   * - Load at OUT
+     - 10 kΩ ∥ 10 pF returned to a mid-rail source at VDD/2
+   * - Reference current IREF
+     - 10 µA, off in power-down
+   * - CLK
+     - 8 MHz, logic levels at VDD
+
+The sign-off corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -20 °C, res and cap high), ss_hot
+(1.62 V, 85 °C, res and cap high), ff_hot (1.98 V, 85 °C, res and cap low) and ff_cold (1.98 V,
+-20 °C, res and cap low). The last was added from the runs at the crossings of the ranges
+(doc/crossings.rst), where the mid-rail driver had its least margin.
+
+Operation
+=========
+
+Wake
+----
+
+The sequencer raises EN on the clock edge that samples EN_REQ high. The bias lines, the ladder and
+the mid-rail driver start together, and HOLD ties X to VCM while they settle, so OUT stays at
+mid-rail. HOLD falls HOLD_CYCLES cycles later, X moves to VCM + I·R_G, and OUT follows once DRIVE
+is high. READY rises when OUT has settled. A hold of 8 cycles is the design point: the wake bench
+with 20 µA takes @@WAKETT µs at tt and at most @@WAKE µs over the corners, from the request to
+OUT within 1% of its final value.
+
+.. list-table:: Sequencer timing, in cycles of CLK after the edge that samples EN_REQ high
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Signal
+     - Behaviour
+   * - EN
+     - Rises at that edge. Falls at the first edge that samples EN_REQ low.
+   * - HOLD
+     - High in reset and in power-down. Falls HOLD_CYCLES cycles after EN. A count of 0 gives no
+       hold.
+   * - DRIVE
+     - Rises 5 cycles after EN, or when HOLD falls if that is sooner.
+   * - READY
+     - Rises 15 cycles after EN and at least 7 cycles after HOLD falls.
+   * - all
+     - EN_REQ low gives EN = 0, HOLD = 1, DRIVE = 0 and READY = 0 on the next edge. A request
+       raised again starts a new wake with the whole hold.
+
+EN_REQ is sampled by one flip-flop, with no synchroniser. It must therefore come from logic
+clocked by CLK, such as the LED timing logic, and must meet the flip-flop's setup and hold times. A
+request from another clock domain must be synchronised outside the channel, and its two extra
+cycles then add 0.25 µs to the wake.
+
+The mid-rail driver overshoots when it is enabled and settles in about 0.3 µs, so very short holds
+leave OUT to follow VCM through that overshoot. The wake bench ran at every hold count and corner
+(``make hold-sweep``). The wake stays within 2 µs at every corner for counts of 0 to 12, and OUT is
+within 1% of its final value when READY rises at every count, because READY waits at least 7 cycles
+after HOLD falls. Counts of 13 and more make the wake longer than 2 µs.
+
+.. include:: hold_sweep.rst
+   :start-line: 5
+
+Power-down and the OUT pin
+--------------------------
+
+With EN low the channel draws @@PD nA at ff_hot (1.98 V, 85 °C) with IREF off. IN and VCM are
+clamped to VSS, so ambient photocurrent has a path and the photodiode stays unbiased. The
+follower's output devices are off and OUT is high impedance, so the load's return holds OUT at the
+board's mid-rail.
+
+While DRIVE is low the rest of the channel runs, but the follower's output stays off and OUT again
+rests at the board's mid-rail through the load. The sequencer keeps DRIVE low for the first 5
+cycles of a wake, so the follower does not drive OUT while its own bias comes up.
+
+Supply current
+--------------
+
+The supply bench reads the active current at zero input with each block's supply apart, from the
+same transient at tt. The load current is taken out of the core's share.
+
+.. list-table:: Active current at tt, zero input, supply run of signoff run signoff/wake.toml
+   :header-rows: 1
+
+   * - Block
+     - Current (µA)
+   * - Conveyor core (current buffer and follower)
+     - @@CORE
+   * - Mid-rail driver
+     - @@MID
+   * - Bias block and ladder
+     - @@REF
+   * - Logic input buffers
+     - @@LOGIC
+   * - Reference current IREF
+     - @@IREF
+   * - Total
+     - @@ACTIVE
+
+Performance
+===========
+
+Every row of the specification and of the project is listed below with its limit and its worst
+figure at each corner, from one run of ``signoff run signoff/wake.toml`` (the run of the CI on the
+released tree). Every channel bench simulates the whole channel in ngspice with the conveyor core
+extracted from its layout (capacitance only) and the mid-rail driver, the bias block, the ladder
+and the channel's own devices as schematics with junction areas and estimated wire loads. The
+sequencer acts in every wake through d_cosim. A mismatch row gives the worst of its fixed-seed
+samples at tt. The model rows compare the Verilog-A model with the transistors at each corner, and
+the sequencer's rows run once: its bench at the model's typical parameters, its timing at the
+slow and fast Liberty corners of the routed layout. Stretch rows gate nothing.
+
+.. include:: results.rst
+
+Two rows need a note. cbuf_headroom has no value on the extracted core, because the extraction
+renumbers the devices and its bench probes them by name. ``make review-r1`` runs the same bench on
+the schematic, whose operating point a capacitance-only extraction leaves unchanged, and read
+0.043 V at ss_cold and 0.031 V at ss_hot. The noise row is a stretch row and is missed (see Noise).
+
+Curves
+======
+
+.. image:: tz_ac.png
+
+.. image:: tz_dc.png
+
+.. image:: wake.png
+
+.. image:: pulse.png
+
+The curves come from the same run as the table (``make datasheet`` draws them from its run
+folder with doc/curves.py). The pulse bench wakes the channel, takes a dark sample, applies a
+20 µA LED pulse, samples again and puts the channel back to sleep.
+
+Noise
+=====
+
+The input-referred current noise from 100 Hz to 1 MHz is @@NOISE nA rms at tt with the extracted
+core, against the stretch row's 6 nA. This figure is an estimate from ``.noise``. ngspice has no
+periodic noise analysis, and the channel is static while READY is high, so the estimate holds for a
+sample taken then. The largest contributors, from ``benches/noise_breakdown.sp`` at tt on the
+schematic (``signoff sim signoff/wake.toml noise_breakdown --corner tt --schematic``, total
+10.9 nA), are mostly flicker noise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Each (nA rms)
+     - Of which flicker (nA rms)
+   * - M4 replica units XM4R_1, XM4R_2 (current buffer)
+     - 4.28
+     - 3.46
+   * - Input pair XM1, XM2 (mid-rail driver)
+     - 2.44
+     - 1.97
+   * - Pull-down units XM4_1 to XM4_4 (current buffer)
+     - 2.12
+     - 1.70
+   * - Tail sinks (follower)
+     - 2.12
+     - 1.65
+   * - Input pair MH1, MH2 (follower)
+     - 1.90
+     - 1.67
+   * - Mirror units XM6_1, XM6_2 (current buffer)
+     - 1.66
+     - 0.71
+
+Model
+=====
+
+The Verilog-A model ``model/wake_tia.va`` (module ``wake_tia``) has the pins of the channel and
+stands in its place in a deck. OpenVAF compiles it (``make model``) and ngspice loads it with
+``pre_osdi build/model/wake_tia.osdi``, with ``.model channel wake_tia`` and an instance
+``ndut IN VCM OUT IREF EN HOLD DRIVE VDD VSS channel``. Its defaults are the parameters of the model
+bench at tt. It uses no event or delay function, so every response is continuous.
+
+.. list-table:: Equations of the model
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Equation
+   * - Enable
+     - The bias level b follows the smooth step of EN with the lag tau_bias. VCM's target is
+       b·mid_ratio·VDD, reached at vcm_slew for large steps and with tau_vcm for small ones.
+   * - Mid-rail driver
+     - Impedance r_vcm·(1 + s/ω_vcm) in parallel with r_vcm_high, whose current falls off above
+       f_vcm_high, and c_vcm.
+   * - Y terminal
+     - i_Y = (V(IN) − V_ref)·[1/(r_y·(1 + s/ω_y)) + 1/r_cg] / (1 + s/ω_cg) + s·c_y·V(IN), with
+       V_ref = V(VCM)/(1 + s/ω_reference). r_y, r_cg, f_cg and c_y move with the input level.
+   * - Current copy
+     - i_X = β·i_Y·(1 + β₂·i_Y + β₃·i_Y²)·(1 + s·t_β) / ((1 + s/ω_β,pole)(1 + s/(q_β·ω_β) + s²/ω_β²)),
+       into X. The poles, the zero and q move with the input level.
+   * - X node
+     - r_g to VCM, r_x to VCM, c_x to VSS, and the hold switch r_hold to VCM while HOLD is high.
+   * - Follower
+     - Z follows X through α(s) of the same form as β(s), moving with X − VCM, then
+       V_Z = V(VCM) + α·d·(1 + α₂·d + α₃·d²) + v_offset with d the filtered X − VCM, clipped smoothly
+       at z_low above VSS and z_high below VDD.
+   * - Output
+     - r_z to the clipped target while EN and DRIVE are high, otherwise high impedance.
+
+Each coefficient that moves with the level is written as c = c0·exp(k1·x + k2·x²), held within a
+factor of e³ of c0, with x the input current or X − VCM seen below f_level (10 kHz). The three
+fitted levels are 0.5, 12.5 and 25 µA.
+
+The model bench (``python3 -m model.bench``, bench ``model``) runs at every corner on the same
+netlist as the channel benches, so the core is extracted. Its block runs set the parameters:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Run
+     - Parameters
+   * - Slow ramp of the photocurrent from 0 to 30 µA
+     - r_g (the resistor's own current against X − VCM), β, β₂, β₃, α, α₂, α₃, v_offset
+   * - Slow ramp of X from rail to rail through 1 kΩ
+     - z_low, z_high
+   * - AC from the photocurrent at 0.5, 12.5 and 25 µA
+     - the Y terminal against its reference, and β(s) and α(s) measured in the channel, at each level
+   * - AC of a current into X, into OUT and into VCM
+     - r_x and c_x; r_z; the driver's impedance with the channel's returns taken out, and f_reference
+   * - Enable with a 2 ns edge
+     - vcm_slew, tau_vcm, tau_bias, mid_ratio
+
+The model then runs the transimpedance AC bench of tz_ac and the THD record. bw_error_pct compares
+the model's bandwidth with the transistors' as tz_ac gives it (the worst of the three levels), and
+bw_level_error_pct the worst single level.
+
+.. list-table:: Model against the extracted channel, model bench of signoff run signoff/wake.toml
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (MHz)
+     - Model (MHz)
+     - bw_error_pct
+     - Worst level (%)
+     - THD on the model (%)
+@@MODELROWS@@
+
+The THD is that of OUT on the model for a 20 µA peak-to-peak, 100 kHz sine on 12.5 µA. It misses
+the stretch row's 1 % at ss_hot, where the transimpedance curves most (tz_slope 2.9 %). At 25 µA the
+transistors' response falls only from -2.5 dB at 6 MHz to -3.0 dB at 8 MHz at tt, so a small error
+in magnitude moves that level's -3 dB point far, which is why the worst single level differs more
+than the bandwidth does.
+
+The model carries no noise, no temperature or supply dependence of its own (each corner has its
+own parameters), and no output capacitance. Its supply current is i_active while enabled and
+i_sleep in power-down, both fixed.
+
+Implementation
+==============
+
+The conveyor core is drawn by ``layout/vcii.py`` with klayout.db from devices made by Magic's own
+generators (doc/layout.rst). Its configuration ``signoff/vcii.toml`` passes with zero DRC errors in
+KLayout and Magic and an LVS match of 99 devices and 20 ports, in 33,713 µm². The mid-rail driver,
+the bias block, the ladder and the channel's own devices are simulated as schematics with
+estimated wire loads and are not drawn.
+
+.. image:: vcii.png
+
+The sequencer is synthesised, placed and routed on sky130hd by the stock OpenROAD flow
+(``flow/run.sh``) with an 8 MHz clock. @@FLOW
+
+Known limits
+============
+
+- The noise stretch row is missed, as described under Noise.
+- The extracted core overshoots more than its schematic on the LED pulse (@@OVERSHOOT), because the
+  VHIGH detector couples to Z through its drawn wiring (doc/layout.rst). No row binds the overshoot.
+- The sequencer's bench runs around the model at typical parameters only. The settling at every
+  corner is shown by the transistor benches wake and pulse.
