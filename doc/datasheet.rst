@@ -1,16 +1,15 @@
-==========================================
+===========================================
 baftia-wake: duty-cycled photodiode channel
-==========================================
+===========================================
 
 baftia-wake is a 20 kΩ transimpedance channel in SKY130 for the photodiode of a wrist-worn
 heart-rate and SpO2 chip. It wakes from full power-down to within 1% of its final output in
-@@WAKE µs or less at every corner, so the chip can sleep between LED pulses. The channel is a
+1.49 µs or less at every corner, so the chip can sleep between LED pulses. The channel is a
 second-generation voltage conveyor (VCII) closed as a transimpedance amplifier. The photodiode
 works into the low impedance of the Y terminal, which a regulated common-gate loop holds at
-mid-rail. That loop is compensated for the photodiode's 10 pF, but it crosses over far above the
-channel's bandwidth, so the compensation costs no settling time. An op-amp TIA in the same place
-would need compensation against the photodiode capacitance and tens of microseconds to come out of
-power-down.
+mid-rail, so the photodiode's 10 pF does not set the bandwidth through a feedback resistor as it
+does in an op-amp TIA. No node of the channel carries a large capacitor, and OUT settles within a
+few hundred nanoseconds once HOLD falls.
 
 Design
 ======
@@ -156,7 +155,7 @@ The sequencer raises EN on the clock edge that samples EN_REQ high. The bias lin
 the mid-rail driver start together, and HOLD ties X to VCM while they settle, so OUT stays at
 mid-rail. HOLD falls HOLD_CYCLES cycles later, X moves to VCM + I·R_G, and OUT follows once DRIVE
 is high. READY rises when OUT has settled. A hold of 8 cycles is the design point: the wake bench
-with 20 µA takes @@WAKETT µs at tt and at most @@WAKE µs over the corners, from the request to
+with 20 µA takes 1.42 µs at tt and at most 1.49 µs over the corners, from the request to
 OUT within 1% of its final value.
 
 .. list-table:: Sequencer timing, in cycles of CLK after the edge that samples EN_REQ high
@@ -183,11 +182,13 @@ clocked by CLK, such as the LED timing logic, and must meet the flip-flop's setu
 request from another clock domain must be synchronised outside the channel, and its two extra
 cycles then add 0.25 µs to the wake.
 
-The mid-rail driver overshoots when it is enabled and settles in about 0.3 µs, so very short holds
-leave OUT to follow VCM through that overshoot. The wake bench ran at every hold count and corner
-(``make hold-sweep``). The wake stays within 2 µs at every corner for counts of 0 to 12, and OUT is
-within 1% of its final value when READY rises at every count, because READY waits at least 7 cycles
-after HOLD falls. Counts of 13 and more make the wake longer than 2 µs.
+The mid-rail driver overshoots by about 0.3 V when it is enabled and settles in about 0.3 µs (see
+the wake curve), so with a short hold OUT follows VCM through that overshoot. The wake bench ran at
+every hold count and corner (``make hold-sweep``). OUT is within 1% of its final value when READY
+rises at every count, so the least count that keeps the 1% figure is 0, because READY waits at least
+7 cycles after HOLD falls and 15 after EN. The wake stays within 2 µs at every corner for counts of
+0 to 12 and is shortest for counts of 2 to 5 (1.09 to 1.36 µs). Each cycle beyond 5 adds 0.125 µs,
+and counts of 13 and more make the wake longer than 2 µs.
 
 .. include:: hold_sweep.rst
    :start-line: 5
@@ -195,7 +196,7 @@ after HOLD falls. Counts of 13 and more make the wake longer than 2 µs.
 Power-down and the OUT pin
 --------------------------
 
-With EN low the channel draws @@PD nA at ff_hot (1.98 V, 85 °C) with IREF off. IN and VCM are
+With EN low the channel draws 7.9 nA at ff_hot (1.98 V, 85 °C) with IREF off. IN and VCM are
 clamped to VSS, so ambient photocurrent has a path and the photodiode stays unbiased. The
 follower's output devices are off and OUT is high impedance, so the load's return holds OUT at the
 board's mid-rail.
@@ -216,24 +217,23 @@ same transient at tt. The load current is taken out of the core's share.
    * - Block
      - Current (µA)
    * - Conveyor core (current buffer and follower)
-     - @@CORE
+     - 96.4
    * - Mid-rail driver
-     - @@MID
+     - 17.9
    * - Bias block and ladder
-     - @@REF
+     - 11.5
    * - Logic input buffers
-     - @@LOGIC
+     - below 0.001
    * - Reference current IREF
-     - @@IREF
+     - 10.0
    * - Total
-     - @@ACTIVE
+     - 135.7
 
 Performance
 ===========
 
 Every row of the specification and of the project is listed below with its limit and its worst
-figure at each corner, from one run of ``signoff run signoff/wake.toml`` (the run of the CI on the
-released tree). Every channel bench simulates the whole channel in ngspice with the conveyor core
+figure at each corner, from one run of ``signoff run signoff/wake.toml``, the run that CI makes. Every channel bench simulates the whole channel in ngspice with the conveyor core
 extracted from its layout (capacitance only) and the mid-rail driver, the bias block, the ladder
 and the channel's own devices as schematics with junction areas and estimated wire loads. The
 sequencer acts in every wake through d_cosim. A mismatch row gives the worst of its fixed-seed
@@ -243,10 +243,11 @@ slow and fast Liberty corners of the routed layout. Stretch rows gate nothing.
 
 .. include:: results.rst
 
-Two rows need a note. cbuf_headroom has no value on the extracted core, because the extraction
+Three rows need a note. cbuf_headroom has no value on the extracted core, because the extraction
 renumbers the devices and its bench probes them by name. ``make review-r1`` runs the same bench on
 the schematic, whose operating point a capacitance-only extraction leaves unchanged, and read
 0.043 V at ss_cold and 0.031 V at ss_hot. The noise row is a stretch row and is missed (see Noise).
+model_thd, also a stretch row, is missed at ss_hot (see Model).
 
 Curves
 ======
@@ -266,7 +267,7 @@ folder with doc/curves.py). The pulse bench wakes the channel, takes a dark samp
 Noise
 =====
 
-The input-referred current noise from 100 Hz to 1 MHz is @@NOISE nA rms at tt with the extracted
+The input-referred current noise from 100 Hz to 1 MHz is 10.9 nA rms at tt with the extracted
 core, against the stretch row's 6 nA. This figure is an estimate from ``.noise``. ngspice has no
 periodic noise analysis, and the channel is static while READY is high, so the estimate holds for a
 sample taken then. The largest contributors, from ``benches/noise_breakdown.sp`` at tt on the
@@ -288,7 +289,7 @@ schematic (``signoff sim signoff/wake.toml noise_breakdown --corner tt --schemat
    * - Pull-down units XM4_1 to XM4_4 (current buffer)
      - 2.12
      - 1.70
-   * - Tail sinks (follower)
+   * - Sinks xsink_left, xsink_right (follower)
      - 2.12
      - 1.65
    * - Input pair MH1, MH2 (follower)
@@ -335,8 +336,8 @@ bench at tt. It uses no event or delay function, so every response is continuous
      - r_z to the clipped target while EN and DRIVE are high, otherwise high impedance.
 
 Each coefficient that moves with the level is written as c = c0·exp(k1·x + k2·x²), held within a
-factor of e³ of c0, with x the input current or X − VCM seen below f_level (10 kHz). The three
-fitted levels are 0.5, 12.5 and 25 µA.
+factor of e³ of c0, and each zero's time constant as t0 + k1·x + k2·x², with x the input current or
+X − VCM seen below f_level (10 kHz). The three fitted levels are 0.5, 12.5 and 25 µA.
 
 The model bench (``python3 -m model.bench``, bench ``model``) runs at every corner on the same
 netlist as the channel benches, so the core is extracted. Its block runs set the parameters:
@@ -371,7 +372,36 @@ bw_level_error_pct the worst single level.
      - bw_error_pct
      - Worst level (%)
      - THD on the model (%)
-@@MODELROWS@@
+   * - tt
+     - 4.06
+     - 4.01
+     - 1.0
+     - 26
+     - 0.21
+   * - ss_cold
+     - 3.97
+     - 3.67
+     - 7.5
+     - 16
+     - 0.59
+   * - ss_hot
+     - 2.91
+     - 2.83
+     - 2.6
+     - 10
+     - 1.05
+   * - ff_hot
+     - 3.93
+     - 3.97
+     - 1.2
+     - 13
+     - 0.04
+   * - ff_cold
+     - 5.62
+     - 5.48
+     - 2.5
+     - 14
+     - 0.05
 
 The THD is that of OUT on the model for a 20 µA peak-to-peak, 100 kHz sine on 12.5 µA. It misses
 the stretch row's 1 % at ss_hot, where the transimpedance curves most (tz_slope 2.9 %). At 25 µA the
@@ -395,13 +425,21 @@ estimated wire loads and are not drawn.
 .. image:: vcii.png
 
 The sequencer is synthesised, placed and routed on sky130hd by the stock OpenROAD flow
-(``flow/run.sh``) with an 8 MHz clock. @@FLOW
+(``flow/run.sh``) with an 8 MHz clock. The routed block holds 133 cells (13 flip-flops, 17 buffers
+added by timing repair, 4 clock buffers and 30 tap cells, fill apart) in a 2,387 µm² core of a 60 µm
+square die. The seq_flow bench of the same run read a worst setup slack of 72.0 ns (slow) and 74.0
+ns (fast), a worst hold slack of 0.43 ns (slow) and 0.14 ns (fast, the removal check of RESET_N),
+and no routing or antenna violation. The flow's own KLayout DRC and LVS of the sequencer were not
+run.
 
 Known limits
 ============
 
-- The noise stretch row is missed, as described under Noise.
-- The extracted core overshoots more than its schematic on the LED pulse (@@OVERSHOOT), because the
-  VHIGH detector couples to Z through its drawn wiring (doc/layout.rst). No row binds the overshoot.
+- The noise stretch row is missed, as described under Noise, and the model's THD stretch row is
+  missed at ss_hot, as described under Model.
+- The extracted core overshoots more than its schematic on the LED pulse (8.0 % against 6.2 % at tt,
+  from the pulse bench of the same run and ``signoff sim signoff/wake.toml pulse --corner tt
+  --schematic``), because the VHIGH detector couples to Z through its drawn wiring (doc/layout.rst).
+  No row binds the overshoot.
 - The sequencer's bench runs around the model at typical parameters only. The settling at every
   corner is shown by the transistor benches wake and pulse.

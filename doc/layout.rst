@@ -219,7 +219,10 @@ ff_hot    0.189                        0.200
 
 ``signoff/wake.toml`` gives ``vcii`` this layout, so every bench of the channel simulates the
 extracted core. The figures below came from ``signoff sim signoff/wake.toml BENCH --corner C``, and
-the schematic's from the same command with ``--schematic``.
+the schematic's from the same command with ``--schematic``, when the core was first extracted. The
+mid-rail driver's compensation and VHIGH changed after them (doc/failures.rst), so the datasheet
+gives the current figures. With those changes the pulse overshoot at tt reads 8.0 % extracted
+against 6.2 % on the schematic.
 
 ============================================ ============ ===========
 Figure                                       extracted    schematic
