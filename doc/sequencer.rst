@@ -130,7 +130,7 @@ Figures
 Results
 -------
 
-``signoff sim signoff/wake.toml seq_bench`` on the current RTL and model:
+The seq_bench run of ``signoff run signoff/wake.toml``, on the current RTL and model:
 
 .. list-table::
    :header-rows: 1
@@ -144,13 +144,13 @@ Results
    * - checks
      - 6453 (5394 scoreboard, 174 pin, 42 OUT, 843 reset samples)
    * - hold_offset_mv
-     - 15.6
+     - 14.1
    * - ready_error_pct
-     - 0.00007
+     - 0.021
 
 The largest hold offset comes from the wake that restarts after the reset before READY. The reset
 turns DRIVE off while OUT is 0.4 V above mid-rail, and the load's 10 kΩ and 10 pF have not returned
-it fully when the new wake begins about 0.34 µs later. Every other wake stays within 4 mV.
+it fully when the new wake begins about 0.34 µs later. Every other wake stays within 10.6 mV.
 
 The model runs at its typical parameters only, so this bench shows the logic and its timing
 against the channel, and the transistor benches (wake, pulse) show the settling at every corner.
