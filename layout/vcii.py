@@ -237,6 +237,7 @@ class Part:
         self.rings = []
         self.exits = []  # (net, layer, area from which a stub may leave for the channel)
         self.labels = []
+        self.wells = []  # (body net, area inside an isolated p-well)
 
     def add(self, layer, area):
         self.shapes.setdefault(layer, db.Region()).insert(area)
@@ -253,6 +254,7 @@ class Part:
         other.instances = [(cell, move * place) for cell, place in self.instances]
         other.rings = [(kind, move * area) for kind, area in self.rings]
         other.exits = [(net, layer, move * area) for net, layer, area in self.exits]
+        other.wells = [(net, move * area) for net, area in self.wells]
         return other
 
     def merge(self, other):
@@ -261,6 +263,7 @@ class Part:
         self.instances += other.instances
         self.rings += other.rings
         self.exits += other.exits
+        self.wells += other.wells
 
 
 def via(part, x, y, lower, upper):
@@ -349,6 +352,7 @@ def group(table, units, pattern, letters=None, source_between=False):
     if isolated:
         well = inner.enlarged(nm(ISOLATION), nm(ISOLATION))
         part.rings.append(("isolation", well))
+        part.wells.append((body, inner))
         ring_strip(part, "VDD", well, 0.03)
     return part
 
@@ -572,7 +576,47 @@ def write(layout, name, block):
         cell.shapes(layout.layer(*layer)).insert(region.merged())
     for text, layer, x, y in block.labels:
         cell.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, nm(x), nm(y)))
+
+    # each isolated p-well is what its n-well ring leaves of the deep n-well
+    rings_cell = layout.cell(f"{name}_rings")
+    pwell = (db.Region(rings_cell.begin_shapes_rec(layout.layer(*DNWELL)))
+             - db.Region(rings_cell.begin_shapes_rec(layout.layer(*NWELL))))
+    for body, inner in block.wells:
+        found = pwell.interacting(db.Region(inner))
+        if found.count() != 1:
+            sys.exit(f"{name}: {found.count()} p-wells around the devices on {body}")
+        WELLS.append((name, body, um(um(found.area())), um(found.perimeter())))
     return cell
+
+
+# the isolated p-wells of the drawn core, for the junction fixture that the loop and supply benches include
+WELLS = []
+INSTANCES = {"cbuf": "xcurrent", "vbuf": "xfollower"}
+
+
+# the kit's p-well to deep n-well junction at tt: area and sidewall capacitance per um2 and um at zero
+# bias, built-in potentials and grading; the wells sit 0.9 V or more below VDD at tt, so that bias,
+# the least of them, gives the largest capacitance
+JUNCTION = {"area": (0.3824, 0.58758, 0.33982), "side": (0.3743, 0.5348, 0.23357)}
+REVERSE_BIAS = 0.9
+
+
+def junctions(ports):
+    """Each isolated p-well's junction to its deep n-well, which sits on VDD, as a capacitor.
+
+    The kit's junction diode in its place stops the operating point of the channel from converging,
+    so its capacitance at REVERSE_BIAS stands in. Nodes are named as ngspice flattens the extracted
+    core under a tia_open instance xdut, whose port IN is the core's Y.
+    """
+    lines = ["* isolated p-well junctions of the drawn core, written by layout/vcii.py from its drawing"]
+    for name, body, area, perimeter in WELLS:
+        node = {"Y": "IN"}.get(body) if body in ports else f"xdut.xcore.{INSTANCES[name]}_{body}"
+        if node is None:
+            sys.exit(f"no node of the channel for the port {body}")
+        femto = sum(size * unit / (1 + REVERSE_BIAS / built_in) ** grading
+                    for size, (unit, built_in, grading) in zip((area, perimeter), JUNCTION.values()))
+        lines.append(f"cwell_{name}_{body} {node} VDD {femto:.1f}f $ {area:.1f} um2, {perimeter:.1f} um")
+    return "\n".join(lines) + "\n"
 
 
 def block(layout, units, name, bottom, top, ports):
@@ -624,6 +668,7 @@ def main():
     cbuf = block(layout, units, "cbuf", cbuf_bottom, cbuf_top, CBUF_PORTS)
     vbuf = block(layout, units, "vbuf", vbuf_bottom, vbuf_top, VBUF_PORTS)
     vcii = core(layout, cbuf, vbuf)
+    (OUT / "wells.spice").write_text(junctions(set(CBUF_PORTS) | set(VBUF_PORTS)))
     for cell in (cbuf[0], vbuf[0], vcii):
         save(layout, cell)
         print(f"{cell.name}: {um(cell.bbox().width()):.2f} x {um(cell.bbox().height()):.2f} um")
