@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # the post scripts that signoff runs find this python first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl model setup test layout picture flow signoff pulse crossings review-r1 review-r4 review-r8 hold-sweep datasheet model-defaults clean
+.PHONY: all rtl model setup test layout picture flow signoff pulse crossings review-r1 review-r4 review-r8 review-p1 hold-sweep datasheet model-defaults clean
 
 all: setup rtl model layout
 
@@ -123,6 +123,12 @@ review-r4: all
 review-r8: all
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt --at treq=4.96e-7
 	$(SIGNOFF) sim $(CONFIG) wake --corner ss_cold --at treq=4.96e-7
+
+# design review P1: OUT - VCM against a signal on each block's supply pin alone (core, mid-rail
+# driver, bias with ladder, logic) and on all four joined, at 12.5 uA on the schematic
+review-p1: all
+	$(SIGNOFF) sim $(CONFIG) psrr_paths --corner tt,ss_cold,ss_hot --schematic --samples 0 -j 2 \
+	  --out build/signoff/review-p1
 
 clean:
 	rm -rf build

@@ -181,8 +181,46 @@ def pulse(folder):
     emit("sleep_out_mv", 1e3 * abs(analysis.value_at(time, data["out"], time[-1]) - vdd / 2))
 
 
+PSRR_LEVELS = {"0": "dark", "12.5u": "12p5u"}
+
+
+def rejection_db(frequency, difference, supply):
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies do not rise")
+    if np.any(np.abs(supply) == 0):
+        raise MeasureError("no signal on the supply")
+    ratio = np.abs(difference / supply)
+    if np.any(ratio == 0):
+        raise MeasureError("OUT - VCM is exactly zero, so the supply signal never reached the channel")
+    return -20 * np.log10(ratio)
+
+
+def psrr(folder):
+    worst = {}
+    for level, label in PSRR_LEVELS.items():
+        data = read_columns(folder / f"psrr_{level}.txt", ["difference", "supply"])
+        frequency = data["scale"]
+        if frequency[0] > 100 * (1 + 1e-6) or frequency[-1] < 8e6:
+            raise MeasureError(f"psrr {level}: the sweep must run from 100 Hz to 8 MHz at least")
+        rejection = rejection_db(frequency, data["difference"], data["supply"])
+
+        # log-frequency interpolation between the sweep's points, so the band ends exactly at 1 MHz
+        def at(point):
+            return float(np.interp(np.log10(point), np.log10(frequency), rejection))
+
+        band = (frequency >= 100) & (frequency <= 1e6)
+        figures = {"min": min(float(np.min(rejection[band])), at(100), at(1e6)),
+                   "at_2mhz": at(2e6), "at_8mhz": at(8e6)}
+        for name, value in figures.items():
+            emit(f"{name}_{label}_db", value)
+            worst[name] = value if name not in worst else min(worst[name], value)
+    for name, value in worst.items():
+        emit(f"{name}_db", value)
+
+
 BENCHES = {"tz_dc": tz_dc, "tz_ac": tz_ac, "rgc_loop": rgc_loop, "follower_loop": follower_loop,
-           "vcm_loop": vcm_loop, "z_swing": z_swing, "wake": wake, "supply": supply, "pulse": pulse}
+           "vcm_loop": vcm_loop, "z_swing": z_swing, "wake": wake, "supply": supply, "pulse": pulse,
+           "psrr": psrr}
 
 
 def main(argv):

@@ -46,8 +46,8 @@ XMGP1 GX K VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 XMGP2 G ENB GX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor
 XMGN1 G K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor
 XMGN2 G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor
-XMBB PB G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ boost, l=2 keeps the overshoot small at ff_hot
-XMBC PC G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ boost, weaker than xmbb because pc recovers from an undershoot only through xrpc
+XMBB PB G VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost for the 1.8 pF on pb at the core, l=2 keeps the overshoot small at ff_hot
+XMBC PC G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost for the 5.5 pF on pc at the core, weaker per farad than xmbb because pc recovers from an undershoot only through xrpc
 
 * power-down clamps
 XMZNB NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gates only, speed not needed

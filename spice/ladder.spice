@@ -1,4 +1,4 @@
-.subckt ladder VDD VSS EN ENB VHIGH MID VLOW
+.subckt ladder VDD VSS EN ENB VHIGH MID VLOW HOLD HOLDB
 
 * string, 36 units of about 5 kohm on each side of mid
 * VLOW sits inside the overlap of the follower's input pairs, 0.62 to 0.95 V at ss_cold and 1.62 V
@@ -13,10 +13,38 @@ XSWP TOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58
 XSWN BOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few hundred ohm against 360 kohm of string
 XMCL TOP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the taps at VSS in power-down
 
+* mid filter
+* with the string's 90 kohm the pole sits near 160 kHz. Part of the capacitance returns to VDD, so MID
+* keeps that share of any supply ripple above the pole: the lag of X behind VCM then cancels most of the
+* follower's own lead on the supply at 1 MHz.
+XCF_1 MID VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF, six to VSS
+XCF_2 MID VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to xcf_1
+XCF_3 MID VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to xcf_1
+XCF_4 MID VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to xcf_1
+XCF_5 MID VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to xcf_1
+XCF_6 MID VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to xcf_1
+XCF_7 MID VDD sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ two of eight to VDD
+XCF_8 MID VDD sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to xcf_1
+
+* mid precharge
+* a divider of 20 kohm halves charges the filter in about 0.1 us while HOLD and EN are both high,
+* and draws nothing once HOLD falls. Each half has one switch for EN and one for HOLD at its rail end,
+* sized so that both halves keep equal on-resistance; their difference is what MID carries away.
+XPSE PE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ wide, so the halves' on-resistance stays within about 50 ohm at every corner
+XPSH PH HOLDB PE VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ a third of xpse, a light load on HOLDB
+XRPT PH MID VSS sky130_fd_pr__res_high_po_0p69 l=41 $ 20 kohm, wider than the string for matching
+XRPB MID NH VSS sky130_fd_pr__res_high_po_0p69 l=41 $ matched to xrpt
+XNSH NH HOLD NE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a fifth of xpsh, for equal resistance
+XNSE NE EN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ a fifth of xpse
+
 * wire loads
 cw_top TOP VSS 5f
 cw_bot BOT VSS 5f
 cw_vhigh VHIGH VSS 20f
 cw_mid MID VSS 20f
 cw_vlow VLOW VSS 20f
+cw_pe PE VSS 5f
+cw_ph PH VSS 5f
+cw_nh NH VSS 5f
+cw_ne NE VSS 5f
 .ends ladder

@@ -1,0 +1,28 @@
+supply rejection, OUT - VCM against a small signal on VDD with every supply pin joined, dark and at 12.5 uA
+.include $ROOT/spice/tia.spice
+.include $ROOT/benches/fixture_channel.spice
+.include $ROOT/benches/fixture_static.spice
+
+* deep n-well junctions that the extraction under-counts, added by the fixture below once it exists;
+* the line stays commented until then, because a missing include stops the run
+.param well_junctions=1
+* .include $ROOT/benches/fixture_wells.spice
+
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 tia
+ipd VCM PDA dc 0
+
+edifference DIFFERENCE 0 OUT VCM 1
+
+.save v(DIFFERENCE) v(VDD)
+.control
+set num_threads=1
+* only the channel's supply carries the signal; the reference current and the board stay quiet
+alter vdd acmag = 1
+foreach level 0 12.5u
+  alter ipd dc = $level
+  ac dec 40 100 20meg
+  wrdata psrr_{$level}.txt v(DIFFERENCE) v(VDD)
+  destroy all
+end
+.endc
+.end
