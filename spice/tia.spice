@@ -37,6 +37,7 @@ cw_out OUT VSS 50f
 cw_enable EN_I VSS 20f
 cw_enable_bar ENB VSS 20f
 cw_hold HOLD_I VSS 10f
+cw_hold_bar HOLDB VSS 10f
 cw_drive DRIVE_I VSS 10f
 cw_drive_bar DRIVEB VSS 10f
 .ends tia_open
