@@ -3,8 +3,8 @@ supply rejection, OUT - VCM against a small signal on VDD with every supply pin 
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 
-* deep n-well junctions that the extraction under-counts, added by the fixture below once it exists;
-* the line stays commented until then, because a missing include stops the run
+* deep n-well junctions that the extraction under-counts, scaled by well_junctions in the fixture below.
+* The include stays commented until that fixture exists, because a missing file stops the run.
 .param well_junctions=1
 * .include $ROOT/benches/fixture_wells.spice
 

@@ -14,9 +14,9 @@ XSWN BOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XMCL TOP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the taps at VSS in power-down
 
 * mid filter
-* with the string's 90 kohm the pole sits near 160 kHz. Part of the capacitance returns to VDD, so MID
-* keeps that share of any supply ripple above the pole: the lag of X behind VCM then cancels most of the
-* follower's own lead on the supply at 1 MHz.
+* with the string's 90 kohm the pole sits near 160 kHz. A quarter of the capacitance returns to VDD, so
+* above the pole MID keeps a quarter of any supply ripple. The lag of X behind VCM then cancels most of
+* the follower's own lead on the supply at 1 MHz, which returning all of it to VSS would leave in OUT.
 XCF_1 MID VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF, six to VSS
 XCF_2 MID VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to xcf_1
 XCF_3 MID VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to xcf_1
@@ -27,10 +27,11 @@ XCF_7 MID VDD sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ two of eight to VDD
 XCF_8 MID VDD sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to xcf_1
 
 * mid precharge
-* a divider of 20 kohm halves charges the filter in about 0.1 us while HOLD and EN are both high,
-* and draws nothing once HOLD falls. Each half has one switch for EN and one for HOLD at its rail end,
-* sized so that both halves keep equal on-resistance; their difference is what MID carries away.
-XPSE PE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ wide, so the halves' on-resistance stays within about 50 ohm at every corner
+* a divider of 20 kohm halves charges the filter in about 0.15 us while HOLD and EN are both high and
+* draws nothing once HOLD falls. Both halves keep equal on-resistance within about 50 ohm, which leaves
+* MID within 2 mV of the string's value. HOLDB rises an inverter delay before HOLD falls, and in that
+* gap the lower half pulls MID down by up to 3 mV at ss_cold, which then decays with the filter.
+XPSE PE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ about 25 ohm, wide so that the rail switches add little to the halves' difference
 XPSH PH HOLDB PE VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ a third of xpse, a light load on HOLDB
 XRPT PH MID VSS sky130_fd_pr__res_high_po_0p69 l=41 $ 20 kohm, wider than the string for matching
 XRPB MID NH VSS sky130_fd_pr__res_high_po_0p69 l=41 $ matched to xrpt
