@@ -13,7 +13,7 @@ xdrive_buf DRIVE_I DRIVEB VDD_LOGIC VSS logic_inverter
 
 * references
 xbias VDD_REF VSS IREF EN_I ENB NB NC PB PC bias
-xladder VDD_REF VSS EN_I ENB VHIGH MID VLOW ladder
+xladder VDD_REF VSS EN_I ENB VHIGH MID VLOW HOLD_I HOLDB ladder
 xmid VDD_MID VSS MID VCM VCMS NB NC PB PC vcm
 
 * conveyor core
@@ -37,6 +37,7 @@ cw_out OUT VSS 50f
 cw_enable EN_I VSS 20f
 cw_enable_bar ENB VSS 20f
 cw_hold HOLD_I VSS 10f
+cw_hold_bar HOLDB VSS 10f
 cw_drive DRIVE_I VSS 10f
 cw_drive_bar DRIVEB VSS 10f
 .ends tia_open
