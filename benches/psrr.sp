@@ -3,12 +3,11 @@ supply rejection, OUT - VCM against a small signal on VDD with every supply pin 
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 
-* deep n-well junctions that the extraction under-counts, scaled by well_junctions in the fixture below.
-* The include stays commented until that fixture exists, because a missing file stops the run.
-.param well_junctions=1
-* .include $ROOT/benches/fixture_wells.spice
+* the isolated p-wells' junctions to VDD, which the capacitance-only extraction under-counts; on the
+* schematic these nodes do not exist and the capacitors hang free
+.include $ROOT/build/layout/wells.spice
 
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 tia
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD tia_open
 ipd VCM PDA dc 0
 
 edifference DIFFERENCE 0 OUT VCM 1
