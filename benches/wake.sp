@@ -1,11 +1,11 @@
 wake from power-down with 20 uA on, sequencer cosimulated, 8 hold cycles
 .include $ROOT/spice/tia.spice
 .include $ROOT/benches/fixture_channel.spice
-.param treq=506n tsleep=1
+.param treq=506n tsleep=1 level=20u
 .include $ROOT/benches/fixture_sequenced.spice
 
 xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 tia
-ipd VCM PDA dc 20u
+ipd VCM PDA dc {level}
 
 .save v(OUT) v(VCM) v(BOARD) v(EN_REQ) v(EN) v(HOLD) v(DRIVE) v(READY)
 .control

@@ -181,8 +181,79 @@ def pulse(folder):
     emit("sleep_out_mv", 1e3 * abs(analysis.value_at(time, data["out"], time[-1]) - vdd / 2))
 
 
+RAMP_GUARD = 0.03
+RAMP_WINDOW = 0.02
+
+
+def ramp_halves(x, y):
+    """The rising and falling halves of a ramp, each without the turns at its ends.
+
+    The run is split at the highest X, and the points within RAMP_GUARD of the swept span from
+    either end are left out, because OUT - X steps by twice the follower's lag where the ramp turns.
+    """
+    if len(x) < 20:
+        raise MeasureError("too few points in the ramp")
+    top = int(np.argmax(x))
+    low, high = float(np.min(x)), float(np.max(x))
+    span = high - low
+    if span <= 10 * RAMP_WINDOW:
+        raise MeasureError(f"X sweeps only {1e3 * span:.1f} mV")
+    inside = (x > low + RAMP_GUARD * span) & (x < high - RAMP_GUARD * span)
+    halves = {}
+    for name, part in (("rise", slice(0, top + 1)), ("fall", slice(top, len(x)))):
+        kept = inside[part]
+        half_x, half_y = x[part][kept], y[part][kept]
+        if half_x.size < 20:
+            raise MeasureError(f"the {name} of the ramp has too few points")
+        if np.ptp(half_x) < 0.5 * span:
+            raise MeasureError(f"the {name} of the ramp covers under half the span of X")
+        halves[name] = (half_x, half_y)
+    return halves
+
+
+def ramp_departure(x, y, window=RAMP_WINDOW):
+    """Largest distance of y from quadratics fitted to the window of X just before and just after each point.
+
+    A step between two points stands out in full against the side it left, and a glitch against
+    both sides, while the curvature of a smooth curve over the window moves the fits by microvolts.
+    """
+    worst = 0.0
+    for index in range(len(x)):
+        distance = x - x[index]
+        for side in (slice(0, index), slice(index + 1, len(x))):
+            near = np.abs(distance[side]) <= window
+            if near.sum() < 8:
+                continue
+            fit = np.polyfit(distance[side][near], y[side][near], 2)
+            worst = max(worst, abs(y[index] - fit[-1]))
+    return worst
+
+
+def ramp(folder):
+    data = read_columns(folder / "ramp.txt", ["out", "x"])
+    x = data["x"]
+    offset = 1e3 * (data["out"] - x)
+    halves = ramp_halves(x, offset)
+    departures = {name: ramp_departure(*half) for name, half in halves.items()}
+    for name, value in departures.items():
+        emit(f"departure_{name}_mv", value)
+    emit("departure_mv", max(departures.values()))
+
+    # the lag of the follower shows here as well as any hysteresis of its handovers
+    rise_x, rise_y = halves["rise"]
+    fall_x, fall_y = halves["fall"]
+    common = rise_x[(rise_x >= fall_x.min()) & (rise_x <= fall_x.max())]
+    if common.size < 2:
+        raise MeasureError("the two halves of the ramp share no range of X")
+    rise_order, fall_order = np.argsort(rise_x), np.argsort(fall_x)
+    rise_at = np.interp(common, rise_x[rise_order], rise_y[rise_order])
+    fall_at = np.interp(common, fall_x[fall_order], fall_y[fall_order])
+    emit("hysteresis_mv", float(np.max(np.abs(fall_at - rise_at))))
+
+
 BENCHES = {"tz_dc": tz_dc, "tz_ac": tz_ac, "rgc_loop": rgc_loop, "follower_loop": follower_loop,
-           "vcm_loop": vcm_loop, "z_swing": z_swing, "wake": wake, "supply": supply, "pulse": pulse}
+           "vcm_loop": vcm_loop, "z_swing": z_swing, "wake": wake, "supply": supply, "pulse": pulse,
+           "ramp": ramp}
 
 
 def main(argv):

@@ -328,3 +328,77 @@ def test_tz_ac_reports_the_highest_peaking(tmp_path, capsys, damping):
     assert float(printed["peaking_db"]) == pytest.approx(8.14, abs=0.05)
     assert float(printed["peaking_0p5u_db"]) + float(printed["peaking_25u_db"]) == pytest.approx(8.14, abs=0.05)
     assert float(printed["peaking_12p5u_db"]) == pytest.approx(1.25, abs=0.02)
+
+
+def ramp_run(kick=None, half="rise"):
+    """OUT and X of a 20 us ramp each way with a 1 mV lag and a gentle bend, on a 10 ns grid.
+
+    kick(x) adds to OUT - X in the chosen half only.
+    """
+    time = np.arange(0, 43e-6, 10e-9)
+    current = np.interp(time, [0, 2e-6, 22e-6, 42e-6, 43e-6], [-6.25e-6, -6.25e-6, 25e-6, -6.25e-6, -6.25e-6])
+    x = 0.9 + 20e3 * current
+    rising = np.gradient(current) >= 0
+    offset = np.where(rising, -1e-3, 1e-3) + 0.3e-3 * np.tanh((x - 1.08) / 0.05) + 2e-3 * (x - 0.9) ** 2
+    if kick is not None:
+        chosen = (time < 22e-6) if half == "rise" else (time > 22e-6)
+        offset = offset + np.where(chosen, kick(time, x), 0.0)
+    return time, x + offset, x
+
+
+def ramp_figures(tmp_path, capsys, run):
+    time, out, x = run
+    write_columns(tmp_path / "ramp.txt", time, out, x)
+    post.ramp(tmp_path)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_ramp_clean_curve_reads_near_zero(tmp_path, capsys):
+    printed = ramp_figures(tmp_path, capsys, ramp_run())
+    assert printed["departure_mv"] < 0.02
+    assert printed["hysteresis_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("half, other", [("rise", "fall"), ("fall", "rise")])
+def test_ramp_reads_a_small_step_in_either_direction(tmp_path, capsys, half, other):
+    step = ramp_run(lambda time, x: np.where(x > 1.0, 0.5e-3, 0.0) * (1 if half == "rise" else -1), half)
+    printed = ramp_figures(tmp_path, capsys, step)
+    assert printed[f"departure_{half}_mv"] == pytest.approx(0.5, abs=0.03)
+    assert printed[f"departure_{other}_mv"] < 0.02
+    assert printed["departure_mv"] == printed[f"departure_{half}_mv"]
+
+
+@pytest.mark.parametrize("half", ["rise", "fall"])
+def test_ramp_reads_a_glitch(tmp_path, capsys, half):
+    start = 11.5e-6 if half == "rise" else 32.5e-6
+
+    def glitch(time, x):
+        after = np.clip(time - start, 0, None)
+        return np.where(time >= start, 1e-3 * np.exp(-after / 100e-9), 0.0)
+
+    printed = ramp_figures(tmp_path, capsys, ramp_run(glitch, half))
+    assert printed["departure_mv"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_ramp_fails_without_its_file(tmp_path):
+    with pytest.raises(MeasureError):
+        post.ramp(tmp_path)
+
+
+def test_ramp_fails_on_a_garbled_file(tmp_path):
+    time, out, x = ramp_run()
+    write_columns(tmp_path / "ramp.txt", time, out, x)
+    lines = (tmp_path / "ramp.txt").read_text().splitlines()
+    lines[100] = "Error: no such vector v(xdut.X)"
+    (tmp_path / "ramp.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.ramp(tmp_path)
+
+
+def test_ramp_fails_when_x_does_not_move(tmp_path):
+    time = np.arange(0, 43e-6, 10e-9)
+    x = np.full_like(time, 0.9)
+    write_columns(tmp_path / "ramp.txt", time, x - 1e-3, x)
+    with pytest.raises(MeasureError):
+        post.ramp(tmp_path)

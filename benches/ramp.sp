@@ -1,0 +1,19 @@
+slow photocurrent ramp from -1/4 of full scale to full scale and back, awake
+.include $ROOT/spice/tia.spice
+.include $ROOT/benches/fixture_channel.spice
+.include $ROOT/benches/fixture_static.spice
+
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 tia
+
+* below zero the bench draws current out of IN, which returns to VCM as the photocurrent does
+* 20 us a half is slow against the follower's 50 ns, so OUT - X lags X by about 1.5 mV at most
+ipd VCM PDA pwl(0 -6.25u 2u -6.25u 22u 25u 42u -6.25u 43u -6.25u)
+
+.save v(OUT) v(xdut.X)
+.control
+set num_threads=1
+tran 10n 43u 0 10n
+linearize v(OUT) v(xdut.X)
+wrdata ramp.txt v(OUT) v(xdut.X)
+.endc
+.end
