@@ -13,32 +13,43 @@ XML1 br X ps ps sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 
 XML2 bl ZS ps ps sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches ML1
 Xhandover low_sense VLOW ps ps sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ twice ML1 and ML2 together, which offsets their higher drain-source voltage so the tail splits evenly at X = VLOW
 * The pmos tail is not gated by DRIVE. Its current already flows in the handover while the output is off,
-* so the detector below VLOW holds its state when DRIVE rises instead of racing the tail.
+* so ML7's steering starts from its resting state when DRIVE rises instead of racing the tail.
 Xtail_p ps PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half pb unit, 1.25 uA
 
-* detector below VLOW
-* below rises once the handover carries less than half the pmos tail, so ML7 joins the output there.
+* ml7 steering below VLOW
+* The pmos pair's share of its tail, a tail copy less twice the handover current, is mirrored up into
+* low_gate. Once low_load carries about a threshold, low_clamp takes the rest and ML7's switch copies it,
+* so ML7's current fades in with the share instead of with the gate voltage.
 * The reference is a copy of the tail itself, because an uncascoded pb device runs 20 to 60 % above its unit.
 Xlow_diode low_sense low_sense VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the handover current
-Xlow_mirror below low_sense VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2:1 with low_diode, trips at half the tail
-Xlow_source below PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of tail_p
-Xlow_idle below DRIVEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds ML7 off while DRIVE is low
-Xlow_inv_n below_bar below VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, l for leakage
-Xlow_inv_p below_bar below VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ minimum inverter
-Xlow_buf_n low_enable below_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the ML7 switch gate
-Xlow_buf_p low_enable below_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.52 ps=3.52 $ drives the ML7 switch gate
+Xlow_mirror low_share low_sense VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2:1 with low_diode, no share left above VLOW
+Xlow_source low_share PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of tail_p
+Xlow_idle low_share DRIVEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds ML7 off while DRIVE is low
+Xlow_turn low_share low_share VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the share, up to 1.25 uA
+Xlow_pull low_up low_share VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with low_turn
+Xlow_up low_up low_up VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for low_push
+Xlow_push low_gate low_up VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8:1 with low_up, 10 uA at full share
+Xlow_load low_gate VSS VSS sky130_fd_pr__res_high_po_0p35 l=157 $ 170 kohm, a threshold at 3 uA
+Xlow_clamp low_gate low_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:10 to ML7_switch, 70 uA at full share
+* Without a keeper sl7 floats up while the switch is off, and its swing back through ML7's gate capacitance
+* moves gn as the switch opens. The keeper holds it near VSS with ML7 just conducting.
+Xlow_keep sl7 DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, well under a microampere through ML7 at rest
 
-* detector above VHIGH
-* above rises once X passes VHIGH, so MH7 joins the output there
-Xhigh_x high_sense X hs VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice high_ref, which offsets its lower drain voltage so it trips at X = VHIGH
+* mh7 steering about VHIGH
+* A copy of the x side's current pulls high_gate down from VDD, first through high_load and then through
+* high_clamp, which MH7's switch copies.
+Xhigh_x high_sense X hs VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches high_ref
 Xhigh_ref VDD VHIGH hs VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ plain p-well, hs stays above 0.25 V at ss_cold
-Xhigh_tail hs NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter nb unit, 0.62 uA
+Xhigh_tail hs ntail VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter nb unit, 0.62 uA, off with tail_n
 Xhigh_diode high_sense high_sense VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the x side current
-Xhigh_mirror above high_sense VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with high_diode
-Xhigh_sink above NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eighth nb unit, half the tail
-Xhigh_idle above DRIVEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MH7 off while DRIVE is low
-Xhigh_inv_n above_bar above VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the MH7 switch gate
-Xhigh_inv_p above_bar above VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ drives the MH7 switch gate
+Xhigh_mirror high_down high_sense VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with high_diode
+Xhigh_turn high_down high_down VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter nb unit density
+Xhigh_pull high_gate high_down VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16:1 with high_turn, 10 uA with the whole tail on X
+Xhigh_load VDD high_gate VSS sky130_fd_pr__res_high_po_0p35 l=157 $ 170 kohm, a threshold at 3 uA, near X = VHIGH
+Xhigh_clamp high_gate high_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:12 to MH7_switch, 80 uA with the whole tail on X
+* Without a keeper sh7 floats down while the switch is off, and its swing back through MH7's gate capacitance
+* moves gp as the switch opens. The keeper holds it near VDD with MH7 just conducting.
+Xhigh_keep sh7 DRIVEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, well under a microampere through MH7 at rest
 
 * tail gating
 Xtail_n_pass NB DRIVE ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate node only
@@ -76,11 +87,11 @@ XMN Z gn sl VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=6 ad=13.92 as=13.92 pd=96
 XMN_switch sl DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 ohm in series with MN
 
 * rail pair
-* MH7 and ML7 share the class-ab gates, so the loop sees no new node when a switch closes.
-XMH7_switch sh7 above_bar VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 6 mV drop at 70 uA, l=0.2 for leakage
+* MH7 and ML7 share the class-ab gates, so the loop sees no new node as a switch fades in.
+XMH7_switch sh7 high_gate VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 6 mV drop at 70 uA, l=0.2 for leakage
 XMH7 Z gp sh7 VDD sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ with MP, 61 uA at 0.2 V from vdd
 XML7 Z gn sl7 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ with MN, 61 uA at 0.2 V from vss
-XML7_switch sl7 low_enable VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 ohm in series with ML7
+XML7_switch sl7 low_gate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 ohm in series with ML7
 
 * gate precharge while idle
 * With DRIVE low the output gates rest on their replicas, so both output devices restart at the quiescent current.
