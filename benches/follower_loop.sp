@@ -1,4 +1,4 @@
-loop gain of the rail-to-rail follower, tian probe between Z and ZS, eight operating points
+loop gain of the rail-to-rail follower, tian probe between Z and ZS, ten operating points
 .include $ROOT/spice/tia.spice
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
@@ -23,8 +23,10 @@ let above_low = v(xdut.VLOW) + 0.05
 let below_high = v(xdut.VHIGH) - 0.05
 let above_high = v(xdut.VHIGH) + 0.05
 let level_top = v(VDD) - 0.2
-* either side of each handover; -1 marks full scale, set by 25 uA of photocurrent
-set targets = ( 0.2 $&below_low $&above_low $&level_vcm $&below_high $&above_high -1 $&level_top )
+let centre_low = v(xdut.VLOW)
+let centre_high = v(xdut.VHIGH)
+* either side of each handover, then the middle of each fade; -1 marks full scale, set by 25 uA of photocurrent
+set targets = ( 0.2 $&below_low $&above_low $&level_vcm $&below_high $&above_high -1 $&level_top $&centre_low $&centre_high )
 
 set point = 0
 foreach target $targets

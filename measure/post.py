@@ -81,7 +81,7 @@ def rgc_loop(folder):
 
 
 def follower_loop(folder):
-    worst_margin(folder, "follower_loop", ("0", "1", "2", "3", "4", "5", "6", "7"))
+    worst_margin(folder, "follower_loop", [str(point) for point in range(10)])
 
 
 def vcm_loop(folder):

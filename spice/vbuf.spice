@@ -33,7 +33,7 @@ Xlow_load low_gate VSS VSS sky130_fd_pr__res_high_po_0p35 l=157 $ 170 kohm, a th
 Xlow_clamp low_gate low_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:10 to ML7_switch, 70 uA at full share
 * Without a keeper sl7 floats up while the switch is off, and its swing back through ML7's gate capacitance
 * moves gn as the switch opens. The keeper holds it near VSS with ML7 just conducting.
-Xlow_keep sl7 DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, well under a microampere through ML7 at rest
+Xlow_keep sl7 DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, well under a microampere through ML7 at rest
 
 * mh7 steering about VHIGH
 * A copy of the x side's current pulls high_gate down from VDD, first through high_load and then through
@@ -49,7 +49,7 @@ Xhigh_load VDD high_gate VSS sky130_fd_pr__res_high_po_0p35 l=157 $ 170 kohm, a 
 Xhigh_clamp high_gate high_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:12 to MH7_switch, 80 uA with the whole tail on X
 * Without a keeper sh7 floats down while the switch is off, and its swing back through MH7's gate capacitance
 * moves gp as the switch opens. The keeper holds it near VDD with MH7 just conducting.
-Xhigh_keep sh7 DRIVEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, well under a microampere through MH7 at rest
+Xhigh_keep sh7 DRIVEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, well under a microampere through MH7 at rest
 
 * tail gating
 Xtail_n_pass NB DRIVE ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate node only

@@ -94,6 +94,26 @@ def test_worst_margin_fails_on_missing_run(tmp_path):
         post.worst_margin(tmp_path, "loop", ["a"])
 
 
+@pytest.mark.parametrize("weak", ["0", "9"])
+def test_follower_loop_takes_the_worst_of_ten_points(tmp_path, capsys, weak):
+    frequency = np.logspace(1, 10, 901)
+    for point in range(10):
+        pole = 1e7 if str(point) == weak else 3e7
+        write_probe_files(tmp_path, "follower_loop", str(point), synthetic_loop(frequency, pole), frequency)
+    post.follower_loop(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_deg"]) == pytest.approx(float(printed[f"pm_{weak}_deg"]))
+    assert float(printed["pm_deg"]) < float(printed["pm_5_deg"]) - 5
+
+
+def test_follower_loop_fails_without_a_fade_centre(tmp_path):
+    frequency = np.logspace(1, 10, 91)
+    for point in range(9):
+        write_probe_files(tmp_path, "follower_loop", str(point), synthetic_loop(frequency, 3e7), frequency)
+    with pytest.raises(MeasureError):
+        post.follower_loop(tmp_path)
+
+
 def write_columns(path, scale, *columns):
     rows = []
     for column in columns:
