@@ -28,12 +28,12 @@ Xlow_idle low_share DRIVEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.121
 Xlow_turn low_share low_share VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the share, up to 1.25 uA
 Xlow_pull low_up low_share VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with low_turn
 Xlow_up low_up low_up VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for low_push
-Xlow_push low_gate low_up VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8:1 with low_up, 10 uA at full share
+Xlow_push low_gate low_up VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8:1 with low_up, 8 uA at full share
 Xlow_load low_gate VSS VSS sky130_fd_pr__res_high_po_0p35 l=157 $ 170 kohm, a threshold at 3 uA
-Xlow_clamp low_gate low_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:10 to ML7_switch, 70 uA at full share
+Xlow_clamp low_gate low_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:10 to ML7_switch, a 45 uA limit at full share
 * Without a keeper sl7 floats up while the switch is off, and its swing back through ML7's gate capacitance
 * moves gn as the switch opens. The keeper holds it near VSS with ML7 just conducting.
-Xlow_keep sl7 DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, well under a microampere through ML7 at rest
+Xlow_keep sl7 DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, 0.6 uA through ML7 at rest at tt
 
 * mh7 steering about VHIGH
 * A copy of the x side's current pulls high_gate down from VDD, first through high_load and then through
@@ -44,12 +44,12 @@ Xhigh_tail hs ntail VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2
 Xhigh_diode high_sense high_sense VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the x side current
 Xhigh_mirror high_down high_sense VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with high_diode
 Xhigh_turn high_down high_down VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter nb unit density
-Xhigh_pull high_gate high_down VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16:1 with high_turn, 10 uA with the whole tail on X
+Xhigh_pull high_gate high_down VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16:1 with high_turn, 12 uA with the whole tail on X
 Xhigh_load VDD high_gate VSS sky130_fd_pr__res_high_po_0p35 l=157 $ 170 kohm, a threshold at 3 uA, near X = VHIGH
-Xhigh_clamp high_gate high_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:12 to MH7_switch, 80 uA with the whole tail on X
+Xhigh_clamp high_gate high_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:12 to MH7_switch, a 75 uA limit with the whole tail on X
 * Without a keeper sh7 floats down while the switch is off, and its swing back through MH7's gate capacitance
 * moves gp as the switch opens. The keeper holds it near VDD with MH7 just conducting.
-Xhigh_keep sh7 DRIVEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, well under a microampere through MH7 at rest
+Xhigh_keep sh7 DRIVEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, 0.3 uA through MH7 at rest at tt
 
 * tail gating
 Xtail_n_pass NB DRIVE ntail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate node only
