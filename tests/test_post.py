@@ -351,17 +351,17 @@ def test_tz_ac_reports_the_highest_peaking(tmp_path, capsys, damping):
 
 
 def ramp_run(kick=None, half="rise"):
-    """OUT and X of a 20 us ramp each way with a 1 mV lag and a gentle bend, on a 10 ns grid.
+    """OUT and X of the bench's ramp, 12.5 us each way, with a 1 mV lag and a gentle bend, on a 10 ns grid.
 
     kick(x) adds to OUT - X in the chosen half only.
     """
-    time = np.arange(0, 43e-6, 10e-9)
-    current = np.interp(time, [0, 2e-6, 22e-6, 42e-6, 43e-6], [-6.25e-6, -6.25e-6, 25e-6, -6.25e-6, -6.25e-6])
+    time = np.arange(0, 28e-6, 10e-9)
+    current = np.interp(time, [0, 2e-6, 14.5e-6, 27e-6, 28e-6], [-6.25e-6, -6.25e-6, 25e-6, -6.25e-6, -6.25e-6])
     x = 0.9 + 20e3 * current
     rising = np.gradient(current) >= 0
     offset = np.where(rising, -1e-3, 1e-3) + 0.3e-3 * np.tanh((x - 1.08) / 0.05) + 2e-3 * (x - 0.9) ** 2
     if kick is not None:
-        chosen = (time < 22e-6) if half == "rise" else (time > 22e-6)
+        chosen = (time < 14.5e-6) if half == "rise" else (time > 14.5e-6)
         offset = offset + np.where(chosen, kick(time, x), 0.0)
     return time, x + offset, x
 
@@ -391,7 +391,7 @@ def test_ramp_reads_a_small_step_in_either_direction(tmp_path, capsys, half, oth
 
 @pytest.mark.parametrize("half", ["rise", "fall"])
 def test_ramp_reads_a_glitch(tmp_path, capsys, half):
-    start = 11.5e-6 if half == "rise" else 32.5e-6
+    start = 8e-6 if half == "rise" else 21e-6
 
     def glitch(time, x):
         after = np.clip(time - start, 0, None)
@@ -417,7 +417,7 @@ def test_ramp_fails_on_a_garbled_file(tmp_path):
 
 
 def test_ramp_fails_when_x_does_not_move(tmp_path):
-    time = np.arange(0, 43e-6, 10e-9)
+    time = np.arange(0, 28e-6, 10e-9)
     x = np.full_like(time, 0.9)
     write_columns(tmp_path / "ramp.txt", time, x - 1e-3, x)
     with pytest.raises(MeasureError):
