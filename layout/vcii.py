@@ -11,12 +11,13 @@ OUT = ROOT / "build" / "layout"
 
 Mos = namedtuple("Mos", "model nets w l nf units")
 Mim = namedtuple("Mim", "nets w l")
-Res = namedtuple("Res", "nets w l")
+Res = namedtuple("Res", "nets w l segments", defaults=(1,))
 
 # cbuf devices: nets as in spice/cbuf.spice (drain gate source body for a transistor, top plate first
 # for a capacitor), then sizes in um; a transistor has finger width and length, fingers per unit and
 # units, so w x nf x units is the schematic's width, and M4, M4R, M6, M7 and MP3C stand for their
-# numbered units; a res_high_po has its width and length
+# numbered units; a res_high_po has its width and length, and a long one the number of segments that
+# the generator snakes it into, each of that length
 CBUF = {
     "M1": Mos("nfet", "RGO Y tail tail", 5, 0.5, 2, 4),
     "M2": Mos("nfet", "VDD VCM tail tail", 5, 0.5, 2, 4),
@@ -65,22 +66,26 @@ VBUF = {
     "handover": Mos("pfet", "low_sense VLOW ps ps", 10, 0.15, 1, 8),
     "tail_p": Mos("pfet", "ps PB VDD VDD", 4, 2, 1, 1),
     "low_diode": Mos("nfet", "low_sense low_sense VSS VSS", 2, 2, 1, 1),
-    "low_mirror": Mos("nfet", "below low_sense VSS VSS", 2, 2, 1, 2),
-    "low_source": Mos("pfet", "below PB VDD VDD", 4, 2, 1, 1),
-    "low_idle": Mos("nfet", "below DRIVEB VSS VSS", 0.42, 0.5, 1, 1),
-    "low_inv_n": Mos("nfet", "below_bar below VSS VSS", 0.42, 0.5, 1, 1),
-    "low_inv_p": Mos("pfet", "below_bar below VDD VDD", 0.84, 0.5, 1, 1),
-    "low_buf_n": Mos("nfet", "low_enable below_bar VSS VSS", 0.42, 0.5, 1, 1),
-    "low_buf_p": Mos("pfet", "low_enable below_bar VDD VDD", 1.68, 0.5, 1, 1),
-    "high_x": Mos("nfet", "high_sense X hs VSS", 4, 1, 1, 2),
+    "low_mirror": Mos("nfet", "low_share low_sense VSS VSS", 2, 2, 1, 2),
+    "low_source": Mos("pfet", "low_share PB VDD VDD", 4, 2, 1, 1),
+    "low_idle": Mos("nfet", "low_share DRIVEB VSS VSS", 0.42, 0.5, 1, 1),
+    "low_turn": Mos("nfet", "low_share low_share VSS VSS", 2, 2, 1, 1),
+    "low_pull": Mos("nfet", "low_up low_share VSS VSS", 2, 2, 1, 1),
+    "low_up": Mos("pfet", "low_up low_up VDD VDD", 2, 1, 1, 1),
+    "low_push": Mos("pfet", "low_gate low_up VDD VDD", 4, 1, 4, 1),
+    "low_load": Res("low_gate VSS", 0.35, 20.03, 8),
+    "low_clamp": Mos("nfet", "low_gate low_gate VSS VSS", 2, 0.15, 1, 1),
+    "low_keep": Mos("nfet", "sl7 DRIVE VSS VSS", 0.42, 16, 1, 1),
+    "high_x": Mos("nfet", "high_sense X hs VSS", 4, 1, 1, 1),
     "high_ref": Mos("nfet", "VDD VHIGH hs VSS", 4, 1, 1, 1),
-    "high_tail": Mos("nfet", "hs NB VSS VSS", 1, 2, 1, 1),
+    "high_tail": Mos("nfet", "hs ntail VSS VSS", 1, 2, 1, 1),
     "high_diode": Mos("pfet", "high_sense high_sense VDD VDD", 2, 1, 1, 1),
-    "high_mirror": Mos("pfet", "above high_sense VDD VDD", 2, 1, 1, 1),
-    "high_sink": Mos("nfet", "above NB VSS VSS", 1, 4, 1, 1),
-    "high_idle": Mos("nfet", "above DRIVEB VSS VSS", 0.42, 0.5, 1, 1),
-    "high_inv_n": Mos("nfet", "above_bar above VSS VSS", 0.42, 0.5, 1, 1),
-    "high_inv_p": Mos("pfet", "above_bar above VDD VDD", 0.84, 0.5, 1, 1),
+    "high_mirror": Mos("pfet", "high_down high_sense VDD VDD", 2, 1, 1, 1),
+    "high_turn": Mos("nfet", "high_down high_down VSS VSS", 1, 2, 1, 1),
+    "high_pull": Mos("nfet", "high_gate high_down VSS VSS", 4, 2, 4, 1),
+    "high_load": Res("VDD high_gate", 0.35, 20.03, 8),
+    "high_clamp": Mos("pfet", "high_gate high_gate VDD VDD", 5, 0.2, 1, 1),
+    "high_keep": Mos("pfet", "sh7 DRIVEB VDD VDD", 0.42, 16, 1, 1),
     "tail_n_pass": Mos("nfet", "NB DRIVE ntail VSS", 1, 0.15, 1, 1),
     "tail_n_off": Mos("nfet", "ntail DRIVEB VSS VSS", 1, 0.15, 1, 1),
     "mirror_left": Mos("pfet", "tl ml VDD VDD", 5, 0.5, 2, 2),
@@ -103,10 +108,10 @@ VBUF = {
     "MP": Mos("pfet", "Z gp sh VDD", 10, 0.18, 1, 12),
     "MN": Mos("nfet", "Z gn sl VSS", 8, 0.25, 1, 6),
     "MN_switch": Mos("nfet", "sl DRIVE VSS VSS", 10, 0.15, 1, 2),
-    "MH7_switch": Mos("pfet", "sh7 above_bar VDD VDD", 10, 0.2, 1, 6),
+    "MH7_switch": Mos("pfet", "sh7 high_gate VDD VDD", 10, 0.2, 1, 6),
     "MH7": Mos("pfet", "Z gp sh7 VDD", 10, 0.18, 1, 12),
     "ML7": Mos("nfet", "Z gn sl7 VSS", 8, 0.25, 1, 3),
-    "ML7_switch": Mos("nfet", "sl7 low_enable VSS VSS", 10, 0.15, 1, 2),
+    "ML7_switch": Mos("nfet", "sl7 low_gate VSS VSS", 10, 0.15, 1, 2),
     "precharge_gp_n": Mos("nfet", "gp DRIVEB pr VSS", 1, 0.15, 1, 1),
     "precharge_gp_p": Mos("pfet", "gp DRIVE pr VDD", 1, 0.2, 1, 1),
     "precharge_gn": Mos("nfet", "gn DRIVEB nr VSS", 1, 0.15, 1, 1),
@@ -132,7 +137,7 @@ SWINGING = {"X", "Z", "ZS"}
 LOOP_TRACKS = "PGI RGO Y VCM copy3 input6 drain3 gate3 gate6 stack2".split()
 
 # layers
-NWELL, DNWELL, DIFFUSION, POLY, PSDM = (64, 20), (64, 18), (65, 20), (66, 20), (94, 20)
+NWELL, DNWELL, DIFFUSION, POLY, PSDM, LOCAL = (64, 20), (64, 18), (65, 20), (66, 20), (94, 20), (67, 20)
 MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 METALS = [MET1, MET2, MET3, MET4]
 CUTS = {MET1: (VIA1, 0.15), MET2: (VIA2, 0.2), MET3: (VIA3, 0.2)}
@@ -168,7 +173,7 @@ def unit_name(device):
     if isinstance(device, Mim):
         return f"mim_{device.w:g}x{device.l:g}".replace(".", "p")
     if isinstance(device, Res):
-        return f"res_w{device.w:g}_l{device.l:g}".replace(".", "p")
+        return f"res_w{device.w:g}_l{device.l:g}_x{device.segments}".replace(".", "p")
     return f"{device.model}_w{device.w:g}_l{device.l:g}_nf{device.nf}".replace(".", "p")
 
 
@@ -193,6 +198,8 @@ def generate(devices):
             kind, params = "cap_mim_m3_1", f"w {device.w} l {device.l}"
         elif isinstance(device, Res):
             kind, params = f"res_high_po_{device.w:.2f}".replace(".", "p"), f"l {device.l} guard 0"
+            if device.segments > 1:
+                params += f" nx {device.segments} snake 1"
         else:
             # gate contacts on one side only, the channel's; the source and drain straps take the other
             kind, params = f"{device.model}_01v8", f"w {device.w} l {device.l} nf {device.nf} guard 0 topc 1 botc 0"
@@ -224,6 +231,7 @@ class Unit:
         self.heads = sorted(metal, key=lambda one: one.bottom)
         self.stripes = sorted((one for one in metal if one.top <= self.diffusion.top), key=lambda one: one.left)
         self.pads = sorted((one for one in metal if one.bottom > self.diffusion.top), key=lambda one: one.left)
+        self.local = [shape.bbox() for shape in db.Region(cell.begin_shapes_rec(layout.layer(*LOCAL))).each()]
         self.plates = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(layout.layer(*MET4))).each()),
                              key=lambda one: -one.area())
 
@@ -370,7 +378,19 @@ def resistor(table, units, name):
     """A res_high_po bar in a p-tap ring. Its heads reach out to opposite sides, so that their stubs pass each other."""
     part, unit = Part(), units[unit_name(table[name])]
     part.instances.append((unit.cell, db.Trans()))
-    for net, head, side in zip(table[name].nets.split(), unit.heads, (1, -1)):
+    heads = unit.heads
+    if not heads:
+        # the snaked generator leaves its two heads in li alone, so they get contacts and met1 here
+        heads = []
+        for head in sorted(unit.local, key=lambda one: one.left):
+            x, low, high = um(head.center().x), um(head.bottom), um(head.top)
+            y = low + 0.18
+            while y + 0.26 <= high:
+                part.add(MCON, box(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+                y += 0.36
+            part.add(MET1, box(x - 0.16, low + 0.03, x + 0.16, high - 0.03))
+            heads.append(box(x - 0.16, low + 0.03, x + 0.16, high - 0.03))
+    for net, head, side in zip(table[name].nets.split(), heads, (1, -1)):
         x, y = um(head.center().x), um(head.center().y)
         part.add(MET1, box(x, y - 0.16, x + side * 1.4, y + 0.16))
         part.exits.append((net, MET1, box(x, y - 0.16, x + side * 1.4, y + 0.16)))
@@ -449,10 +469,13 @@ def vbuf_bottom(units):
         group(VBUF, units, "precharge_gp_n precharge_gn"),
         group(VBUF, units, "MN ML7"),
         group(VBUF, units, "MN_switch ML7_switch"),
-        # detectors: high_ref between the two high_x units, low_diode between the two low_mirror units
-        group(VBUF, units, "A B A high_tail high_sink", {"A": "high_x", "B": "high_ref"}),
+        # steering of the rail devices: the pair about VHIGH side by side, low_diode between the two
+        # low_mirror units
+        group(VBUF, units, "high_x high_ref high_tail high_turn high_pull"),
         group(VBUF, units, "A B A", {"A": "low_mirror", "B": "low_diode"}),
-        group(VBUF, units, "low_idle low_inv_n low_buf_n high_idle high_inv_n"),
+        group(VBUF, units, "low_idle low_turn low_pull low_clamp low_keep"),
+        resistor(VBUF, units, "high_load"),
+        resistor(VBUF, units, "low_load"),
         # the miller resistors are about as tall as the capacitors beside them
         resistor(VBUF, units, "zero_p"),
         capacitor(VBUF, units, "C1"),
@@ -471,7 +494,7 @@ def vbuf_top(units):
         group(VBUF, units, "tail_p low_source replica_source"),
         group(VBUF, units, "high_diode high_mirror"),
         group(VBUF, units, "replica_mp precharge_gp_p"),
-        group(VBUF, units, "low_inv_p low_buf_p high_inv_p"),
+        group(VBUF, units, "low_up low_push high_clamp high_keep"),
         # input pair below VLOW: ML1 and ML2 common-centroid, the handover split on both sides
         group(VBUF, units, "D H H H H A B B A H H H H D", {"A": "ML1", "B": "ML2", "H": "handover"}),
         group(VBUF, units, "float_p"),
