@@ -3,7 +3,7 @@ loop gain of the rail-to-rail follower, tian probe between Z and ZS, eight opera
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL ZS VCM X VDD VDD VDD tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL ZS VCM X VDD VDD VDD SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open
 ipd VCM PDA dc 0
 * bench current from VCM into X sets the operating point
 * It returns to VCM through the gain resistor, as the photocurrent does, so the mid-rail driver carries

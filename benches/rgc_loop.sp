@@ -3,7 +3,7 @@ loop gain of the current buffer at Y, error-amplifier loop at 0, 0.5 and 25 uA, 
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 RGO RGI PGO PGI OUT VCM X VDD VDD VDD tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 RGO RGI PGO PGI OUT VCM X VDD VDD VDD SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open
 ipd VCM PDA dc 0
 
 * probes: the sensing node sits 1 V above the driving node in the voltage run, 1 A enters it in the current run

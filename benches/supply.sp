@@ -5,7 +5,7 @@ supply current in power-down with the reference off, then active at zero input
 .include $ROOT/benches/fixture_sequenced.spice
 
 * the channel as tia joins it, with a sense source on each block's supply
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD_CORE 0 LOOP LOOP PULL PULL OUT VCM X VDD_MID VDD_REF VDD_LOGIC tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD_CORE 0 LOOP LOOP PULL PULL OUT VCM X VDD_MID VDD_REF VDD_LOGIC SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open
 vcore VDD VDD_CORE 0
 vmid VDD VDD_MID 0
 vreferences VDD VDD_REF 0

@@ -5,7 +5,7 @@ transimpedance bandwidth, photocurrent to out at three input levels
 
 * extra_x_cap loads X further for the check of design review R4
 .param extra_x_cap=0
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open
 cextra X 0 {extra_x_cap+1a}
 ipd VCM PDA dc 0.5u ac 1
 

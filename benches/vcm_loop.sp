@@ -3,7 +3,7 @@ loop gain of the mid-rail driver, tian probe between VCMO and VCMS
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCMS X VDD VDD VDD tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCMS X VDD VDD VDD SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open
 ipd VCM PDA dc 0
 
 vprobe VCMS VCM dc 0 ac 0

@@ -80,6 +80,13 @@ def rgc_loop(folder):
     emit("pm_deg", min(error_loop, class_ab_loop))
 
 
+def local_loop(folder):
+    source_mirror = worst_margin(folder, "source_mirror", ("0", "25u"), label="source_mirror_pm", total=False)
+    copy_mirror = worst_margin(folder, "copy_mirror", ("0", "25u"), label="copy_mirror_pm", total=False)
+    emit("source_mirror_pm_deg", source_mirror)
+    emit("copy_mirror_pm_deg", copy_mirror)
+
+
 def follower_loop(folder):
     worst_margin(folder, "follower_loop", ("0", "1", "2", "3", "4", "5", "6", "7"))
 
@@ -181,8 +188,9 @@ def pulse(folder):
     emit("sleep_out_mv", 1e3 * abs(analysis.value_at(time, data["out"], time[-1]) - vdd / 2))
 
 
-BENCHES = {"tz_dc": tz_dc, "tz_ac": tz_ac, "rgc_loop": rgc_loop, "follower_loop": follower_loop,
-           "vcm_loop": vcm_loop, "z_swing": z_swing, "wake": wake, "supply": supply, "pulse": pulse}
+BENCHES = {"tz_dc": tz_dc, "tz_ac": tz_ac, "rgc_loop": rgc_loop, "local_loop": local_loop,
+           "follower_loop": follower_loop, "vcm_loop": vcm_loop, "z_swing": z_swing, "wake": wake,
+           "supply": supply, "pulse": pulse}
 
 
 def main(argv):

@@ -77,7 +77,8 @@ def simulate(folder, name, text, outputs):
 
 # block runs of the transistors
 
-CHANNEL = "xdut Y VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD tia_open"
+CHANNEL = ("xdut Y VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD"
+           " SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open")
 
 
 def dc_sweep(folder, header, netlist):

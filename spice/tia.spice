@@ -1,4 +1,4 @@
-.subckt tia_open IN VCM OUT IREF EN HOLD DRIVE VDD VSS RGO RGI PGO PGI ZS VCMS X VDD_MID VDD_REF VDD_LOGIC
+.subckt tia_open IN VCM OUT IREF EN HOLD DRIVE VDD VSS RGO RGI PGO PGI ZS VCMS X VDD_MID VDD_REF VDD_LOGIC SMO SMI CMO CMI
 
 * the core runs from VDD; the driver, the references and the logic buffers have supply pins of their
 * own here, which tia joins, so that the supply bench reads each block's share
@@ -17,7 +17,7 @@ xladder VDD_REF VSS EN_I ENB VHIGH MID VLOW ladder
 xmid VDD_MID VSS MID VCM VCMS NB NC PB PC vcm
 
 * conveyor core
-xcore VDD VSS IN X OUT ZS RGO RGI PGO PGI VCM VHIGH VLOW DRIVE_I DRIVEB NB NC PB PC EN_I vcii
+xcore VDD VSS IN X OUT ZS RGO RGI PGO PGI VCM VHIGH VLOW DRIVE_I DRIVEB NB NC PB PC EN_I SMO SMI CMO CMI vcii
 
 * gain resistor, 85.6 um of 1.41 um res_high_po for 20 kohm at tt, wide and long for matching
 xgain X VCM VSS sky130_fd_pr__res_high_po_1p41 l=85.6
@@ -42,7 +42,7 @@ cw_drive_bar DRIVEB VSS 10f
 .ends tia_open
 
 .subckt tia IN VCM OUT IREF EN HOLD DRIVE VDD VSS
-xopen IN VCM OUT IREF EN HOLD DRIVE VDD VSS LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD tia_open
+xopen IN VCM OUT IREF EN HOLD DRIVE VDD VSS LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open
 .ends tia
 
 .subckt logic_inverter Y A VDD VSS

@@ -86,6 +86,31 @@ def test_rgc_loop_fails_without_the_class_ab_probe(tmp_path):
         post.rgc_loop(tmp_path)
 
 
+@pytest.mark.parametrize("dark_pole, full_scale_pole", [(1e7, 3e7), (3e7, 1e7)])
+def test_local_loop_takes_the_worse_point_of_each_loop(tmp_path, capsys, dark_pole, full_scale_pole):
+    frequency = np.logspace(1, 10, 901)
+    for point, pole in (("0", dark_pole), ("25u", full_scale_pole)):
+        write_probe_files(tmp_path, "source_mirror", point, synthetic_loop(frequency, pole), frequency)
+    for point, pole in (("0", 3e7), ("25u", 3e7)):
+        write_probe_files(tmp_path, "copy_mirror", point, synthetic_loop(frequency, pole), frequency)
+    post.local_loop(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    low = analysis.phase_margin(frequency, 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e7)))
+    high = analysis.phase_margin(frequency, 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 3e7)))
+    assert float(printed["source_mirror_pm_deg"]) == pytest.approx(low, abs=0.2)
+    assert float(printed["copy_mirror_pm_deg"]) == pytest.approx(high, abs=0.2)
+    assert high > low + 10
+
+
+def test_local_loop_fails_without_the_copy_mirror_probe(tmp_path):
+    frequency = np.logspace(1, 10, 91)
+    for point in ("0", "25u"):
+        write_probe_files(tmp_path, "source_mirror", point, synthetic_loop(frequency, 1e7), frequency)
+    write_probe_files(tmp_path, "copy_mirror", "0", synthetic_loop(frequency, 1e7), frequency)
+    with pytest.raises(MeasureError):
+        post.local_loop(tmp_path)
+
+
 def test_worst_margin_fails_on_missing_run(tmp_path):
     frequency = np.logspace(1, 10, 91)
     write_probe_files(tmp_path, "loop", "a", synthetic_loop(frequency, 1e7), frequency)
