@@ -3,7 +3,7 @@ current buffer headroom in the channel: rail margins at 0, 0.5 and 25 uA, and th
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open
 ipd VCM PDA dc 0
 * current from VCM into X lifts X past full scale and returns through the gain resistor, so the
 * mid-rail driver carries no net current

@@ -7,7 +7,7 @@ supply rejection, OUT - VCM against a small signal on VDD with every supply pin 
 * schematic these nodes do not exist and the capacitors hang free
 .include $ROOT/build/layout/wells.spice
 
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open
 ipd VCM PDA dc 0
 
 edifference DIFFERENCE 0 OUT VCM 1

@@ -5,7 +5,7 @@ supply rejection of each block's supply pin alone, OUT - VCM at 12.5 uA
 
 * every block on a supply of its own, each a zero step above VDD that carries the ac drive
 .param drive_core=0 drive_mid=0 drive_references=0 drive_logic=0
-xdut IN VCM OUT IREF EN HOLD DRIVE VDD_CORE 0 LOOP LOOP PULL PULL OUT VCM X VDD_MID VDD_REF VDD_LOGIC tia_open
+xdut IN VCM OUT IREF EN HOLD DRIVE VDD_CORE 0 LOOP LOOP PULL PULL OUT VCM X VDD_MID VDD_REF VDD_LOGIC SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open
 vcore VDD_CORE VDD dc 0 ac {drive_core}
 vmid VDD_MID VDD dc 0 ac {drive_mid}
 vreferences VDD_REF VDD dc 0 ac {drive_references}

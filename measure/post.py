@@ -80,6 +80,13 @@ def rgc_loop(folder):
     emit("pm_deg", min(error_loop, class_ab_loop))
 
 
+def local_loop(folder):
+    source_mirror = worst_margin(folder, "source_mirror", ("0", "25u"), label="source_mirror_pm", total=False)
+    copy_mirror = worst_margin(folder, "copy_mirror", ("0", "25u"), label="copy_mirror_pm", total=False)
+    emit("source_mirror_pm_deg", source_mirror)
+    emit("copy_mirror_pm_deg", copy_mirror)
+
+
 def follower_loop(folder):
     worst_margin(folder, "follower_loop", [str(point) for point in range(10)])
 
@@ -288,9 +295,9 @@ def ramp(folder):
     emit("hysteresis_mv", float(np.max(np.abs(fall_at - rise_at))))
 
 
-BENCHES = {"tz_dc": tz_dc, "tz_ac": tz_ac, "rgc_loop": rgc_loop, "follower_loop": follower_loop,
-           "vcm_loop": vcm_loop, "z_swing": z_swing, "wake": wake, "supply": supply, "pulse": pulse,
-           "psrr": psrr, "ramp": ramp}
+BENCHES = {"tz_dc": tz_dc, "tz_ac": tz_ac, "rgc_loop": rgc_loop, "local_loop": local_loop,
+           "follower_loop": follower_loop, "vcm_loop": vcm_loop, "z_swing": z_swing, "wake": wake,
+           "supply": supply, "pulse": pulse, "psrr": psrr, "ramp": ramp}
 
 
 def main(argv):
