@@ -12,7 +12,7 @@ xdrive_inv DRIVEB EN VDD 0 logic_inverter
 xdrive_buf DRIVE_I DRIVEB VDD 0 logic_inverter
 
 xbias VDD 0 IREF EN_I ENB NB NC PB PC bias
-xladder VDD 0 EN_I ENB VHIGH MID VLOW 0 VDD ladder
+xladder VDD 0 EN_I ENB VHIGH MID VLOW 0 ladder
 xmid VDD 0 MID VCM VCM NB NC PB PC vcm
 xcore VDD 0 IN X OUT OUT LOOP LOOP PULL PULL VCM VHIGH VLOW DRIVE_I DRIVEB NB NC PB PC EN_I SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR vcii
 ipd VCM PDA dc 0

@@ -13,7 +13,7 @@ xdrive_buf DRIVE_I DRIVEB VDD_LOGIC VSS logic_inverter
 
 * references
 xbias VDD_REF VSS IREF EN_I ENB NB NC PB PC bias
-xladder VDD_REF VSS EN_I ENB VHIGH MID VLOW HOLD_I HOLDB ladder
+xladder VDD_REF VSS EN_I ENB VHIGH MID VLOW HOLD_I ladder
 xmid VDD_MID VSS MID VCM VCMS NB NC PB PC vcm
 
 * conveyor core
