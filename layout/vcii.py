@@ -23,12 +23,12 @@ CBUF = {
     "M2": Mos("nfet", "VDD VCM tail tail", 5, 0.5, 2, 4),
     "MTAIL": Mos("nfet", "tail NB VSS VSS", 4, 2, 1, 1),
     "MLOAD": Mos("pfet", "RGO PB VDD VDD", 4, 4, 2, 1),
-    "M3": Mos("nfet", "drain3 RGI Y Y", 5, 0.5, 20, 1),
+    "M3": Mos("nfet", "CMO RGI Y Y", 5, 0.5, 20, 1),
     "M4C": Mos("nfet", "Y NC drain4 VSS", 5, 1, 8, 1),
     "M4": Mos("nfet", "drain4 PGI VSS VSS", 5, 1, 4, 4),
-    "MP3A": Mos("pfet", "drain3 gate3 VDD VDD", 4, 2, 1, 1),
-    "MP3B": Mos("pfet", "drain3 gate3 VDD VDD", 4, 2, 1, 1),
-    "M8A": Mos("nfet", "VDD drain3 gate3 gate3", 4, 2, 2, 1),
+    "MP3A": Mos("pfet", "CMO gate3 VDD VDD", 4, 2, 1, 1),
+    "MP3B": Mos("pfet", "CMO gate3 VDD VDD", 4, 2, 1, 1),
+    "M8A": Mos("nfet", "VDD CMI gate3 gate3", 4, 2, 2, 1),
     "MI3A": Mos("nfet", "gate3 NB VSS VSS", 4, 2, 1, 1),
     "MP3C": Mos("pfet", "copy3 gate3 VDD VDD", 4, 2, 1, 2),
     "MN3": Mos("nfet", "copy3 copy3 source3 VSS", 4, 2, 1, 2),
@@ -38,22 +38,27 @@ CBUF = {
     "MQ2": Mos("nfet", "stack2 stack2 stack1 VSS", 3.5, 0.5, 2, 1),
     "M5": Mos("nfet", "X stack2 PGO VSS", 4.5, 0.5, 2, 1),
     "M4R": Mos("nfet", "replica PGI VSS VSS", 5, 1, 4, 2),
-    "M4RC": Mos("nfet", "input6 NC replica VSS", 5, 1, 8, 1),
-    "M6": Mos("pfet", "input6 gate6 VDD VDD", 5, 2, 2, 2),
-    "M7": Mos("pfet", "X gate6 VDD VDD", 5, 2, 2, 4),
-    "M8": Mos("nfet", "VDD input6 gate6 gate6", 4, 2, 2, 1),
+    "M4RC": Mos("nfet", "SMO NC replica VSS", 5, 1, 4, 1),
+    "M6": Mos("pfet", "SMO gate6 VDD VDD", 5, 3, 3, 2),
+    "M7": Mos("pfet", "X gate6 VDD VDD", 5, 3, 3, 4),
+    "M8": Mos("nfet", "VDD SMI gate6 gate6", 4, 2, 2, 1),
     "MI3": Mos("nfet", "gate6 NB VSS VSS", 4, 2, 2, 1),
     "MPD3": Mos("pfet", "gate3 EN VDD VDD", 0.42, 0.5, 1, 1),
     "MPD6": Mos("pfet", "gate6 EN VDD VDD", 0.42, 0.5, 1, 1),
     "RN3": Res("source3 VSS", 0.69, 43),
-    "RN3F": Res("source3f VSS", 0.69, 43),
+    "RN3F": Res("source3f VSS", 0.69, 39.5),
     "XCC": Mim("RGO VCM", 30, 30),
-    "XCF": Mim("Y PGI", 24, 24),
-    "XCA_1": Mim("input6 VSS", 28, 28),
-    "XCA_2": Mim("input6 VSS", 28, 28),
-    "XCD3": Mim("drain3 VSS", 5, 5),
+    "XCF": Mim("Y PGI", 28, 28),
+    "XCA_1": Mim("SMO VDD", 28, 28),
+    "XCA_2": Mim("SMO VDD", 28, 28),
+    "XCA_3": Mim("SMO VDD", 28, 28),
+    "XCD3": Mim("CMO VDD", 6, 6),
+    "XCPB": Mim("PB VDD", 30, 30),
+    "XCPC_1": Mim("PC VDD", 30, 30),
+    "XCPC_2": Mim("PC VDD", 30, 30),
+    "XCPC_3": Mim("PC VDD", 30, 30),
 }
-CBUF_PORTS = "VDD VSS Y X VCM RGO RGI PGO PGI NB NC PB PC EN".split()
+CBUF_PORTS = "VDD VSS Y X VCM RGO RGI PGO PGI NB NC PB PC EN SMO SMI CMO CMI".split()
 
 # vbuf devices, in the same form; a device under l = 0.26 um is drawn as single fingers, because the
 # generator staggers the gate contacts of a multi-finger one to both ends, where the straps run
@@ -132,9 +137,9 @@ TAPS = {"VHIGH", "VLOW"}
 SWINGING = {"X", "Z", "ZS"}
 
 # The tracks that both rows of cbuf use take this order, so that copy3, a node of the class-AB loop, has
-# only VCM and input6 (3.2 pF to VSS) beside it. On the extracted core a coupling from copy3 to drain3
+# only VCM and SMO (4.8 pF to VDD) beside it. On the extracted core a coupling from copy3 to CMO
 # or to stack2 (the gate of M5) costs about a degree of that loop's margin for every 5 fF.
-LOOP_TRACKS = "PGI RGO Y VCM copy3 input6 drain3 gate3 gate6 stack2".split()
+LOOP_TRACKS = "PGI RGO Y VCM copy3 SMO CMO gate3 gate6 stack2".split()
 
 # layers
 NWELL, DNWELL, DIFFUSION, POLY, PSDM, LOCAL = (64, 20), (64, 18), (65, 20), (66, 20), (94, 20), (67, 20)
@@ -437,6 +442,9 @@ def cbuf_bottom(units):
         # sink side of the X mirror: the two M4R units at the centre of the four M4 units
         group(CBUF, units, "D A A R R A A D", {"A": "M4", "R": "M4R"}),
         group(CBUF, units, "M4C M4RC"),
+        capacitor(CBUF, units, "XCPC_1"),
+        capacitor(CBUF, units, "XCPC_2"),
+        capacitor(CBUF, units, "XCPC_3"),
     ]
 
 
@@ -445,7 +453,7 @@ def cbuf_top(units):
         capacitor(CBUF, units, "XCC"),
         group(CBUF, units, "MLOAD MPQ"),
         capacitor(CBUF, units, "XCD3"),
-        # the M3 copy: MP3A and MP3B between the two MP3C units, and the VDD strap between copy3 and drain3
+        # the M3 copy: MP3A and MP3B between the two MP3C units, and the VDD strap between copy3 and CMO
         group(CBUF, units, "D C A B C D", {"A": "MP3A", "B": "MP3B", "C": "MP3C"}, source_between=True),
         group(CBUF, units, "MPD3 MPD6"),
         # source side of the X mirror: the two M6 units at the centre of the four M7 units
@@ -453,6 +461,8 @@ def cbuf_top(units):
         capacitor(CBUF, units, "XCF"),
         capacitor(CBUF, units, "XCA_1"),
         capacitor(CBUF, units, "XCA_2"),
+        capacitor(CBUF, units, "XCA_3"),
+        capacitor(CBUF, units, "XCPB"),
     ]
 
 
