@@ -13,7 +13,9 @@ ipd VCM PDA dc 0
 .save v(OUT) v(VCM) v(xdut.X) v(IN) @r.xdut.xopen.xgain.x0.rbody[i] v(xdut.xopen.VHIGH)
 .control
 set num_threads=1
-dc ipd 0 30u 0.25u
+* from a little below zero, so that the window 0.15 V either side of VHIGH stays inside the sweep
+* when X sits near VCM when dark at 1.62 V
+dc ipd -2u 30u 0.25u
 wrdata tz_dc.txt v(OUT) v(VCM) v(xdut.X) v(IN) @r.xdut.xopen.xgain.x0.rbody[i] v(xdut.xopen.VHIGH)
 .endc
 .end

@@ -16,7 +16,7 @@ Design
 
 .. code-block:: text
 
-    IN (Y) --[ cbuf: class-AB regulated CG ]--X--+--[ vbuf: follower, switched at VHIGH/VLOW ]--+-- OUT (Z)
+    IN (Y) --[ cbuf: class-AB regulated CG ]--X--+--[ vbuf: follower, handed over at VHIGH/VLOW ]--+-- OUT (Z)
     PD anode                                      R_G 20k                                         |  10k || 10p
                |                                  |  HOLD switch X-VCM                            |  to board
     PD cathode +------ VCM -----------------------+                                                  mid-rail
@@ -36,19 +36,30 @@ own p-well compares Y with VCM and drives the gate of the common-gate device M3,
 isolated p-well with its body on Y. A floating class-AB reference drives the complementary
 pull-down M4 at Y. Low-voltage mirrors copy the M3 current and the M4 current (through a replica)
 into X. A 1.8 pF capacitor from the loop's output to VCM gives the loop its margin with the
-photodiode attached.
+photodiode attached. The capacitors that set the poles of the mirrors' PMOS gate nodes return to
+VDD, and PB and PC are decoupled to VDD in the current buffer, so that the mirror gates move with
+the supply above the mirror loops' bandwidth. Each of the two local mirror loops (M6 with M8, and
+MP3A and MP3B with M8A) is opened at a pair of ports of the core (SMO and SMI, CMO and CMI), which the
+channel joins, so that a loop bench can probe it.
 
 The follower (``vbuf``) is closed from ZS in every region. Between the ladder's taps an isolated
 NMOS pair drives a class-AB output. Above VHIGH the rail device MH7 joins the output while the NMOS
 pair stays the input, so no input offset changes inside the transimpedance range. Below VLOW a
-PMOS pair takes over the input and ML7 joins the output. Two current comparators switch the rail
-devices, each through a series switch.
+PMOS pair takes over the input and ML7 joins the output. Both rail devices fade in by analog
+current steering. A small NMOS pair compares X with VHIGH, and a copy of its X-side current pulls
+the gate of MH7's series device from VDD through 170 kΩ and then through a diode that the series
+device copies, so MH7's current grows continuously with X. ML7's series device is driven the same way
+from the PMOS pair's share of its tail. No logic acts inside the signal range, and DRIVE low still
+holds both rail devices off.
 
 The mid-rail driver (``vcm``) buffers the ladder's MID tap onto VCM with a class-AB output, so it can
 charge VCM quickly at wake. The bias block (``bias``) takes the 10 µA reference current into cascode
 mirrors and hands 2.5 µA units to every current source. The ladder (``ladder``) is a res_high_po
-string that sets MID at VDD/2, VHIGH at 0.6·VDD and VLOW at 0.46·VDD. EN low opens the ladder, pulls
-every bias line to its rail, and clamps IN and VCM to VSS.
+string that sets MID at VDD/2, VHIGH at 0.6·VDD and VLOW at 0.46·VDD. MID is low-passed by 10.9 pF
+of MIM (a quarter of it on VDD) with the string's 90 kΩ, a pole near 160 kHz, so VCM carries little of
+any supply ripple above it. While HOLD is high a divider of two 20 kΩ halves, hung from the string's
+own switched ends, precharges the filter in about 0.15 µs. EN low opens the ladder, pulls every bias
+line to its rail, and clamps IN and VCM to VSS.
 
 The wake-up sequencer ``wake_seq`` (SystemVerilog, 13 flip-flops) turns a request into the channel's
 EN, HOLD and DRIVE and raises READY once OUT has settled.

@@ -196,3 +196,86 @@ loop's bandwidth, Z follows X itself, beta and alpha each have a lag with a zero
 section fitted in the channel at each level, the Y terminal and the driver's impedance are fitted
 up to 20 MHz, and the Y terminal moves with the input level. The model bench then read 1.0 to 7.5 %
 on the bandwidth over the corners, with the worst single level 10 to 26 % off.
+
+Upper handover stepping with a resistor alone
+---------------------------------------------
+
+The first continuous drive of MH7's switch pulled its gate from VDD through a 170 kohm resistor, and
+the ramp bench read 0.28 mV of departure at tt (halves of 20 us) on the schematic. MH7's 60 um
+switch reaches full current within a few tens of mV of gate drive, so MH7 still stepped in over about
+40 mV of X, and its source sh7 floated down to 1.24 V while the switch was off; the swing back through
+MH7's gate capacitance put about 60 fC into gp. The switch now copies a diode-connected clamp that
+takes the steered current past the resistor's threshold, and a weak keeper holds sh7 near VDD, which
+gave 0.006 mV. A keeper in place of the resistor moved the fade 80 mV below VHIGH and read 0.37 mV,
+and twice the gain in ML7's path read 1.07 mV at ss_cold.
+
+Slow ramp missing a planted slip
+--------------------------------
+
+With halves of 20 us the ramp bench read 0.498 mV with MH7's clamp on VSS, under its 0.5 mV row, at
+ss_cold on the schematic. The departure comes from the charge that a fade pushes into the output
+gates, so it grows with the ramp's speed. The halves are now 12.5 us, with the follower's lag still
+under 3 mV, and the same slip reads 0.745 mV.
+
+Precharge of the mid-rail filter
+--------------------------------
+
+The first precharge of the filtered MID tap was a divider of two 20 kohm halves with their own switches
+at each rail. HOLDB rises an inverter delay before HOLD falls, so for that time the lower half alone
+pulled MID down, and with the switches' unequal resistance MID sat 3 mV from the string's value when
+HOLD fell (vcm_error_mv at ss_cold in the wake bench on the schematic). The error decays with the
+filter's 1 us, so a wake at 7 uA, where 1 % is 1.4 mV, settled in 2.53 us at ss_cold. The divider
+now hangs from the string's own switched ends and its two switches meet at MID. With their bodies on
+VSS they barely conducted at 0.81 V and left MID 9 mV short at ss_hot, in isolated p-wells 10 um wide
+their unequal drops left 6.7 mV at ss_cold, and at 40 um with a dummy that takes back their channel
+charge the same wake settles in 1.78 to 1.96 us at every corner.
+
+Bias-line decoupling slowed the wake
+------------------------------------
+
+With PB and PC decoupled to VDD (1.8 and 5.5 pF) hold_offset rose to 22.9 mV at tt and the wake at
+ss_hot settled in 1.99 us with ready_error_pct at 0.97 %, on the schematic. The bias block's wake
+boosts were too weak for the new capacitance. XMBB and XMBC are now 2 and 4 um wide.
+
+Mid-rail filter on VSS alone
+----------------------------
+
+With the whole filter capacitance on VSS the psrr bench read 25.2 dB at 1 MHz and 12.5 uA at tt,
+against 28.0 dB without the filter, on the schematic. VCM's share of the ripple had been cancelling
+part of the follower's own output on the supply. Two of the eight filter capacitors now return to
+VDD.
+
+Slope centring against the loops
+--------------------------------
+
+Shorter, wider M6 and M7 units (20 um by 1 um) left the M6 and M8 loop with 27.8 degrees at ff_cold.
+M4 and M4R at 10 um by 4 um lowered the dark current and the class-AB loop read 12 degrees.
+Units four times larger at 4 um needed twice the capacitance on SMO, and tz_bandwidth fell to 2.003
+MHz at ss_hot. The mirror now has 15 um by 3 um units with 4.8 pF on SMO, and the M3 copy into M5 runs
+4 % high (RN3F is shorter than RN3), which centres the slope at ss_hot. All runs on the schematic.
+
+Handover step window outside the sweep
+--------------------------------------
+
+In the first 30-sample run of tz_dc at ss_hot, 14 samples gave no value, because X at zero input sat
+above VHIGH - 0.15 V at 1.62 V, so the window of the handover step left the sweep and the post script
+stopped. The 4 % copy gain holds X 12 mV below VCM when dark, and all 30 samples then gave a value.
+
+Compliance of X at the slow, hot corner
+---------------------------------------
+
+With X lifted 50 mV past full scale by current injected into it, the cbuf_op bench read a loss of
+4.5 % of X's current at ss_hot and 1.6 % at ss_cold, on the core drawn before these changes. M7 ran
+in strong inversion with 0.21 V of saturation voltage and 0.24 V across it. The same bench on the
+schematic read 3.77 % at ss_hot with the present 15 um by 3 um units, 1.07 % with units of 40 um by
+2 um, 0.97 % at 60 um by 3 um and 0.77 % at 80 um by 2 um, and the larger units left the M6 and M8
+loop with 28 to 38 degrees at 25 uA. The output conductance of M7 rises steeply in the last 100 mV
+above saturation, and none of the four sizes kept the loss within 0.5 % at 1.62 V and 85 C.
+
+Junction diodes of the isolated p-wells
+---------------------------------------
+
+The kit's p-well to deep n-well diode, added from each isolated p-well to VDD in the loop bench of the
+current buffer, stopped the operating point at 25 uA from converging at tt on the extracted core
+(the diodes on gate3 and ns each did so alone). The layout script now writes each junction as a
+capacitor at 0.9 V of reverse bias, the kit diode's own value there (77 fF for M3's p-well on Y).

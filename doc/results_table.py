@@ -18,7 +18,6 @@ SOURCES = {
     "model": "model against the extracted core",
     "seq_bench": "RTL in Verilator and Icarus, around the model",
     "seq_flow": "routed sequencer, OpenROAD",
-    "cbuf_op": "extracted core (no value, see the note)",
 }
 CHANNEL = "extracted core, other blocks schematic"
 
@@ -38,7 +37,8 @@ def read(path):
     values = defaultdict(dict)
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            where = record["where"].split()
+            where = record["where"].replace(",", " ").split()
+            # a statistic over samples (mean and 3 sigma) stands at its corner, a plain sample run apart
             key = "samples" if "sample" in where else where[0]
             values[record["row"]].setdefault(key, []).append(float(record["value"]))
     if not values:
@@ -47,6 +47,8 @@ def read(path):
 
 
 def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
     if "min" in row:
         return f"≥ {row['min']:g}"
     return f"≤ {row['max']:g}"
@@ -54,6 +56,13 @@ def limit_text(row):
 
 def worst(row, figures):
     return min(figures) if "min" in row else max(figures)
+
+
+def cell(row, figures):
+    """A row with both bounds shows the span of its figures, any other its worst."""
+    if "min" in row and "max" in row:
+        return f"{fmt(min(figures))} to {fmt(max(figures))}"
+    return fmt(worst(row, figures))
 
 
 def fmt(value):
@@ -70,7 +79,7 @@ def cells_of(row, found):
         if corner not in corners:
             cells.append("")
         elif corner in found:
-            cells.append(fmt(worst(row, found[corner])))
+            cells.append(cell(row, found[corner]))
         else:
             cells.append("no value")
     return cells

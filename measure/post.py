@@ -30,7 +30,9 @@ def tz_dc(folder):
     emit("beta", slope(data["gain_current"]))
     emit("alpha", slope(data["out"]) / slope(data["x"]))
     emit("vcm_ohm", slope(data["vcm"]))
-    emit("in_offset_mv", 1e3 * float(data["in"][0] - data["vcm"][0]))
+    if not current[0] <= 0 <= current[-1]:
+        raise MeasureError("the sweep does not pass zero input")
+    emit("in_offset_mv", 1e3 * float(np.interp(0.0, current, data["in"] - data["vcm"])))
 
     # the follower hands Z to MH7 at VHIGH, inside the fit
     vhigh = float(np.median(data["vhigh"]))

@@ -133,10 +133,12 @@ def ac_runs(folder, header, netlist):
 
 
 def enable_run(folder, header, netlist, vdd):
-    # the static fixture's enable is replaced by a 2 ns edge through the same 1 kohm
-    body = "\n".join(["xdut IN VCM OUT IREF EN_PIN HOLD DRIVE VDD 0 tia",
+    # the static fixture's enable is replaced by a 2 ns edge through the same 1 kohm, and HOLD is
+    # high, as the sequencer holds it through a wake, so the mid-rail filter is precharged
+    body = "\n".join(["xdut IN VCM OUT IREF EN_PIN HOLD_PIN DRIVE VDD 0 tia",
                       f"venable ENABLE_SOURCE 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 2e-9} {vdd})",
-                      "renable ENABLE_SOURCE EN_PIN 1k", "ipd VCM PDA dc 0", ".save v(VCM)"])
+                      "renable ENABLE_SOURCE EN_PIN 1k", "rhold_high LOGIC HOLD_PIN 1k",
+                      "ipd VCM PDA dc 0", ".save v(VCM)"])
     control = "\n".join(["tran 1n 3u 0 1n", "wrdata enable.txt v(VCM)"])
     simulate(folder, "enable", transistor_deck("model bench, enable from power-down", header, netlist, body, control), ["enable.txt"])
     return read_columns(folder / "enable.txt", ["vcm"])

@@ -41,8 +41,8 @@ XNSH MID HOLD NH NH sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=
 * the two switches leave half their channel charge each on MID as they open; a dummy of the same size
 * turns on just after them and takes it back
 XDUMMY MID HOLD_BAR MID MID sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one switch's channel, both its halves
-XINV_N HOLD_BAR HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local, so the dummy follows the switches' own edge
-XINV_P HOLD_BAR HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for similar edges
+XINV_N HOLD_BAR HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local, so the dummy follows the switches' own edge
+XINV_P HOLD_BAR HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet; l=0.5 because it rests off in power-down, where 0.15 um leaks about 0.1 uA at ff_hot
 XRPB NH BOT VSS sky130_fd_pr__res_high_po_0p35 l=18.4 $ matched to xrpt
 
 * wire loads

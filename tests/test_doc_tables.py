@@ -48,3 +48,14 @@ def test_results_rejects_a_garbled_run(tmp_path):
     garbled.write_text("row,where,value,unit,netlist\ntz_slope,tt,abc,%,schematic\n")
     with pytest.raises(ValueError):
         results_table.read(garbled)
+
+
+def test_results_span_of_a_row_with_both_bounds(tmp_path):
+    run = tmp_path / "values.csv"
+    run.write_text("row,where,value,unit,netlist\n"
+                   'tz_slope_yield_ss_hot,"ss_hot, 3sigma of 30 samples",2.01,%,schematic\n'
+                   'tz_slope_yield_ss_hot,"ss_hot, 3sigma of 30 samples",-2.91,%,schematic\n')
+    row = {"name": "tz_slope_yield_ss_hot", "min": -5, "max": 5, "corners": ["ss_hot"]}
+    found = results_table.read(run)["tz_slope_yield_ss_hot"]
+    assert results_table.cells_of(row, found) == ["", "", "-2.91 to 2.01", "", ""]
+    assert results_table.limit_text(row) == "-5 to 5"

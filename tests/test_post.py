@@ -447,3 +447,23 @@ def test_ramp_fails_when_x_does_not_move(tmp_path):
     write_columns(tmp_path / "ramp.txt", time, x - 1e-3, x)
     with pytest.raises(MeasureError):
         post.ramp(tmp_path)
+
+
+def test_tz_dc_reads_the_input_offset_at_zero_input(tmp_path, capsys):
+    current = np.arange(-2e-6, 30.01e-6, 0.25e-6)
+    vcm = np.full_like(current, 0.9)
+    x = vcm + 20e3 * current
+    # IN sits 4 mV above VCM at zero input and moves 100 ohm per ampere, so the first point reads 3.8 mV
+    write_columns(tmp_path / "tz_dc.txt", current, x, vcm, x, vcm + 0.004 + 100.0 * current, current, vcm + 0.225)
+    post.tz_dc(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["in_offset_mv"]) == pytest.approx(4.0, abs=1e-6)
+
+
+def test_tz_dc_refuses_a_sweep_that_misses_zero(tmp_path):
+    current = np.arange(1e-6, 30.01e-6, 0.25e-6)
+    vcm = np.full_like(current, 0.9)
+    x = vcm + 20e3 * current
+    write_columns(tmp_path / "tz_dc.txt", current, x, vcm, x, vcm, current, vcm + 0.225)
+    with pytest.raises(MeasureError):
+        post.tz_dc(tmp_path)

@@ -5,12 +5,13 @@ and SpO2 chip. It is a second-generation voltage conveyor (VCII) closed as a tra
 photocurrent enters the low-impedance Y terminal, a class-AB regulated common-gate current buffer copies
 it out of X into a res_high_po gain resistor, and a rail-to-rail follower drives Z. The follower is
 closed from ZS in every region. An isolated NMOS pair drives a class-AB output between the ladder's taps,
-the rail device MH7 joins the output above VHIGH, and below VLOW a PMOS pair takes the input and ML7
-joins the output. The channel sleeps between LED pulses and wakes from full power-down under a small
-sequencer that holds Z at mid-rail for a pin-set count of 8 MHz clock cycles.
+the rail device MH7 fades into the output above VHIGH, and below VLOW a PMOS pair takes the input and
+ML7 fades in, both by analog current steering. The channel sleeps between LED pulses and wakes
+from full power-down under a small sequencer that holds Z at mid-rail for a pin-set count of 8 MHz
+clock cycles.
 
 ```
- IN (Y) --[ cbuf: class-AB regulated CG ]--X--+--[ vbuf: follower, switched at VHIGH/VLOW ]--+-- OUT (Z)
+ IN (Y) --[ cbuf: class-AB regulated CG ]--X--+--[ vbuf: follower, handed over at VHIGH/VLOW ]--+-- OUT (Z)
  PD anode    RGO/RGI, PGO/PGI loop breaks  R_G 20k     Z/ZS loop break                        |  10k || 10p
              |                              |  HOLD switch X-VCM                              |  to board
  PD cathode -+------ VCM -------------------+                                                    mid-rail
