@@ -7,7 +7,9 @@ reason for none, and the test or run that covers it. A second reading of the pla
 specification added three cases (S1 to S3). The first transistor-level cut then showed three of the
 planned fixes to be wrong or unworkable (F1 to F3). A review of that cut found four faults (V1 to V4),
 and the change of the follower that V1 asked for was read once more for faults (W1 to W4). The
-model and the sequencer were read for faults once they ran (M1 to M3, L1 and L2).
+model and the sequencer were read for faults once they ran (M1 to M3, L1 and L2). The drawn and
+extracted channel was then reviewed (P1 to P8), and its repairs and the planned modes read once more
+(Q1 to Q5).
 
 Findings on the plan
 --------------------
@@ -303,3 +305,99 @@ Findings in the model and the logic
        mid-rail, and it does so during the edge.
      - seq_bench checks OUT within 20 mV of mid-rail while HOLD is above 90 % of VDD; ``make
        hold-sweep`` runs the wake bench at every count and corner.
+
+Review of the drawn and extracted channel
+-----------------------------------------
+
+Figures are from the extracted core with the other blocks as schematics, in ``signoff run
+signoff/wake.toml``, unless a row names another run. Q2 to Q4 belong to the gain ranges and wait
+for them. P4 and P5 wait for the drawing of the other blocks, so that the channel is floorplanned
+once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - OUT - VCM carried 0.08 of a supply signal at 100 kHz and 0.74 at 1 MHz at tt, 12.5 uA, because
+       XCA and XCD3 held the mirror gates to VSS above the mirror loops' bandwidth.
+     - serious
+     - XCA (now 4.8 pF) and XCD3 return to VDD, PB and PC are decoupled to VDD in the current buffer
+       (1.8 and 5.5 pF), and MID is filtered (Q1). The psrr bench reads 35 to 36.5 dB at four
+       corners and 24.0 dB at ss_cold, where the follower's output stage and the M3 copy path still
+       pass the supply at 1 MHz. The row stands in the pending list with its attempts.
+     - psrr at every corner (row psrr, 30 dB), ``make review-p1`` for each supply path apart.
+   * - P2
+     - The upper handover's detector and logic switch moved OUT by 7 to 16 mV after READY, and a
+       wake at 8.45 uA settled in 2.92 us at tt.
+     - serious
+     - MH7 and ML7 fade in by analog current steering (a pair on X and VHIGH, and the PMOS pair's
+       share of its tail), each series switch copying a clamp, with a weak keeper on the rail
+       device's source. No logic acts inside the signal range. The rows follower_handover_step, its
+       mismatch row and pulse_clear_of_vhigh stay as they were; the ramp and level rows are added
+       beside them.
+     - ramp (row ramp_departure, 0.5 mV), wake at 7, 8.5, 10 and 11 uA (rows wake_time_levels and
+       ready_settled_levels), follower_loop at ten points with the centres of both fades, and the
+       planted fault mh7_clamp_source_on_vss.
+   * - P3
+     - The slope error was -2.92 % at ss_hot, and 30 samples there read mean + 3 sigma of 5.34 %.
+     - serious
+     - M6 and M7 units of 15 by 3 um (2.25 times the area), M4RC at the density of M4C, and the M3
+       copy into M5 4 % high, which centres beta at the hot, low-supply corners.
+     - tz_dc over 30 samples at ss_hot (row tz_slope_yield_ss_hot, mean +- 3 sigma within +-5 %).
+   * - P4
+     - Straps and tracks couple the detector and logic nets to Z, and the extracted core overshoots
+       the LED pulse by 8.0 % at tt against 6.2 % on the schematic.
+     - serious
+     - Waits for the drawing of the other blocks. The detectors and their logic are gone with P2,
+       and the layout description gives pulse's overshoot_pct extracted beside schematic at every
+       corner.
+     - pulse prints overshoot_pct.
+   * - P5
+     - The core is a long strip with thin single-pin rails, and its loop-break pairs are joined
+       outside the extraction.
+     - serious
+     - Waits for the drawing of the other blocks.
+     - the core's configuration prints its area.
+   * - P6
+     - Magic under-counts the junctions of the isolated p-wells (25.6 fF for M3's p-well on Y, where
+       the kit gives about 77 fF).
+     - minor
+     - The layout script measures each isolated p-well of the drawing and writes its junction to
+       VDD, the kit's capacitance at 0.9 V of reverse bias, into a fixture that rgc_loop, local_loop
+       and psrr include. The kit's diode itself stops the operating point from converging.
+     - rgc_loop, local_loop and psrr at every corner.
+   * - P7
+     - The M6-M8 and MP3A/MP3B-M8A loops had no probe on the extracted core.
+     - serious
+     - Each loop is opened at a pair of the core's ports (SMO and SMI at M8's gate, CMO and CMI at
+       M8A's gate), which tia joins.
+     - local_loop, dark and at 25 uA (rows source_mirror_phase_margin and copy_mirror_phase_margin,
+       45 degrees). The class-AB point of rgc_loop reads 47.4 degrees at ss_cold, under its 50
+       degree design target.
+   * - P8
+     - cbuf_headroom stood as a 'tool:' row because its bench probed devices by name.
+     - minor
+     - The bench lifts X 50 mV past full scale by current injected into it and reads the loss of
+       X's current from the gain resistor's current, with no device probe. The row is missed (3.76
+       % at ss_hot) and stands in the pending list with four recorded sizes.
+     - cbuf_op at ss_cold and ss_hot (row cbuf_headroom, 0.5 %).
+   * - Q1
+     - MID = VDD/2 was unfiltered, so VCM carried half of any supply ripple, 16 dB at 1 MHz at ss_hot.
+     - serious
+     - 10.9 pF of MIM on MID (two of eight capacitors on VDD) with the string's 90 kOhm, precharged
+       while HOLD is high by a divider hung from the string's own ends through two matched switches
+       at MID with a dummy for their charge.
+     - psrr at every corner; wake, hold_offset, ready_settled and the level rows.
+   * - Q5
+     - With an offset current a dark sample can sit below VCM and straddle ML7's logic-switched
+       handover.
+     - serious
+     - ML7 fades in by analog steering as MH7 does. The ramp starts at -1/4 of full scale, 6.25 uA
+       drawn out of IN, so that it crosses the lower handover.
+     - ramp at every corner.
