@@ -4,7 +4,7 @@ baftia-wake: duty-cycled photodiode channel
 
 baftia-wake is a 20 kΩ transimpedance channel in SKY130 for the photodiode of a wrist-worn
 heart-rate and SpO2 chip. It wakes from full power-down to within 1% of its final output in
-1.49 µs or less at every corner, so the chip can sleep between LED pulses. The channel is a
+1.51 µs or less at every corner, so the chip can sleep between LED pulses. The channel is a
 second-generation voltage conveyor (VCII) closed as a transimpedance amplifier. The photodiode
 works into the low impedance of the Y terminal, which a regulated common-gate loop holds at
 mid-rail, so the photodiode's 10 pF does not set the bandwidth through a feedback resistor as it
@@ -166,8 +166,10 @@ The sequencer raises EN on the clock edge that samples EN_REQ high. The bias lin
 the mid-rail driver start together, and HOLD ties X to VCM while they settle, so OUT stays at
 mid-rail. HOLD falls HOLD_CYCLES cycles later, X moves to VCM + I·R_G, and OUT follows once DRIVE
 is high. READY rises when OUT has settled. A hold of 8 cycles is the design point: the wake bench
-with 20 µA takes 1.42 µs at tt and at most 1.49 µs over the corners, from the request to
-OUT within 1% of its final value.
+with 20 µA takes 1.35 µs at tt and at most 1.51 µs over the corners, from the request to
+OUT within 1% of its final value. At 7, 8.5, 10 and 11 µA, where X settles inside the upper
+handover, it takes at most 1.96 µs (7 µA at ss_cold and ss_hot), where 1% is only 1.4 mV and the
+precharged mid-rail filter's residue of about 1 mV still decays.
 
 .. list-table:: Sequencer timing, in cycles of CLK after the edge that samples EN_REQ high
    :header-rows: 1
@@ -195,7 +197,7 @@ cycles then add 0.25 µs to the wake.
 
 The mid-rail driver overshoots by about 0.3 V when it is enabled and settles in about 0.3 µs (see
 the wake curve), so with a short hold OUT follows VCM through that overshoot. The wake bench ran at
-every hold count and corner (``make hold-sweep``). OUT is within 1% of its final value when READY
+every hold count and corner (``make hold-sweep``, on the design of this datasheet). OUT is within 1% of its final value when READY
 rises at every count, so the least count that keeps the 1% figure is 0, because READY waits at least
 7 cycles after HOLD falls and 15 after EN. The wake stays within 2 µs at every corner for counts of
 0 to 12 and is shortest for counts of 2 to 5 (1.09 to 1.36 µs). Each cycle beyond 5 adds 0.125 µs,
@@ -207,7 +209,7 @@ and counts of 13 and more make the wake longer than 2 µs.
 Power-down and the OUT pin
 --------------------------
 
-With EN low the channel draws 7.9 nA at ff_hot (1.98 V, 85 °C) with IREF off. IN and VCM are
+With EN low the channel draws 8.3 nA at ff_hot (1.98 V, 85 °C) with IREF off. IN and VCM are
 clamped to VSS, so ambient photocurrent has a path and the photodiode stays unbiased. The
 follower's output devices are off and OUT is high impedance, so the load's return holds OUT at the
 board's mid-rail.
@@ -228,9 +230,9 @@ same transient at tt. The load current is taken out of the core's share.
    * - Block
      - Current (µA)
    * - Conveyor core (current buffer and follower)
-     - 96.4
+     - 94.7
    * - Mid-rail driver
-     - 17.9
+     - 18.1
    * - Bias block and ladder
      - 11.5
    * - Logic input buffers
@@ -238,7 +240,7 @@ same transient at tt. The load current is taken out of the core's share.
    * - Reference current IREF
      - 10.0
    * - Total
-     - 135.7
+     - 134.3
 
 Performance
 ===========
@@ -248,17 +250,69 @@ figure at each corner, from one run of ``signoff run signoff/wake.toml``, the ru
 extracted from its layout (capacitance only) and the mid-rail driver, the bias block, the ladder
 and the channel's own devices as schematics with junction areas and estimated wire loads. The
 sequencer acts in every wake through d_cosim. A mismatch row gives the worst of its fixed-seed
-samples at tt. The model rows compare the Verilog-A model with the transistors at each corner, and
+samples at tt, and the yield row gives mean − 3σ to mean + 3σ of 30 fixed-seed samples at ss_hot. The model rows compare the Verilog-A model with the transistors at each corner, and
 the sequencer's rows run once: its bench at the model's typical parameters, its timing at the
 slow and fast Liberty corners of the routed layout. Stretch rows gate nothing.
 
 .. include:: results.rst
 
-Three rows need a note. cbuf_headroom has no value on the extracted core, because the extraction
-renumbers the devices and its bench probes them by name. ``make review-r1`` runs the same bench on
-the schematic, whose operating point a capacitance-only extraction leaves unchanged, and read
-0.043 V at ss_cold and 0.031 V at ss_hot. The noise row is a stretch row and is missed (see Noise).
-model_thd, also a stretch row, is missed at ss_hot (see Model).
+Four rows are missed. cbuf_headroom lifts X 50 mV past full scale and reads the loss of X's current:
+3.76 % at ss_hot and 1.28 % at ss_cold against 0.5 %, because M7 then works about 0.19 V from VDD in
+moderate to strong inversion. psrr reads 24.0 dB at ss_cold against 30 dB (see Supply rejection).
+The noise row is a stretch row and is missed (see Noise). model_thd, also a stretch row, is missed
+at ff_hot (see Model).
+
+Supply rejection
+================
+
+The psrr bench puts a small signal on VDD, with every supply pin of the channel joined, and reads
+OUT − VCM, dark and at 12.5 µA. Its least rejection from 100 Hz to 1 MHz and its figures at 2 MHz
+and at 8 MHz, the clock's frequency, are the worse of the two levels, from the sign-off run on the
+extracted core with the isolated p-wells' junctions added.
+
+.. list-table:: Rejection of OUT − VCM against VDD (dB), psrr bench of signoff run signoff/wake.toml
+   :header-rows: 1
+
+   * - Corner
+     - 100 Hz to 1 MHz, least
+     - 2 MHz
+     - 8 MHz
+   * - tt
+     - 33.0
+     - 18.1
+     - -0.9
+   * - ss_cold
+     - 24.0
+     - 16.6
+     - -0.8
+   * - ss_hot
+     - 30.6
+     - 13.3
+     - 0.7
+   * - ff_hot
+     - 36.5
+     - 16.6
+     - -0.6
+   * - ff_cold
+     - 35.2
+     - 24.9
+     - -0.5
+
+Ripple at the clock's frequency passes to OUT undiminished, so the supply of the channel must be
+clean at 8 MHz while it samples. ``make review-p1`` drives each supply path alone at 12.5 µA on the
+schematic. At 1 MHz the core's path and the bias block's with the ladder each carry 1.3 to 1.4 of
+the signal, and they cancel to 0.003 to 0.04 when joined (tt, ss_cold, ss_hot). The mid-rail driver
+carries 0.024 and the logic buffers below 0.001. What is left is the follower's output stage and the
+M3 copy path, whose gates do not follow VDD at 1 MHz.
+
+Handovers of the follower
+=========================
+
+The rail devices fade in over about 80 mV of X. The ramp bench sweeps the photocurrent from −6.25 µA
+(drawn out of IN) to 25 µA and back in 12.5 µs each way, and the largest departure of OUT − X from
+its smooth curve is 0.016 mV at tt and at most 0.107 mV (ss_cold) over the corners, against the
+0.5 mV of the ramp row. The step of OUT − X across VHIGH is 0.006 mV or less at every corner and
+0.76 mV in the worst of 20 mismatch samples.
 
 Curves
 ======
@@ -278,12 +332,12 @@ folder with doc/curves.py). The pulse bench wakes the channel, takes a dark samp
 Noise
 =====
 
-The input-referred current noise from 100 Hz to 1 MHz is 10.9 nA rms at tt with the extracted
+The input-referred current noise from 100 Hz to 1 MHz is 10.4 nA rms at tt with the extracted
 core, against the stretch row's 6 nA. This figure is an estimate from ``.noise``. ngspice has no
 periodic noise analysis, and the channel is static while READY is high, so the estimate holds for a
 sample taken then. The largest contributors, from ``benches/noise_breakdown.sp`` at tt on the
 schematic (``signoff sim signoff/wake.toml noise_breakdown --corner tt --schematic``, total
-10.9 nA), are mostly flicker noise:
+10.4 nA), are mostly flicker noise:
 
 .. list-table::
    :header-rows: 1
@@ -292,23 +346,32 @@ schematic (``signoff sim signoff/wake.toml noise_breakdown --corner tt --schemat
      - Each (nA rms)
      - Of which flicker (nA rms)
    * - M4 replica units XM4R_1, XM4R_2 (current buffer)
-     - 4.28
-     - 3.46
+     - 3.99
+     - 3.21
    * - Input pair XM1, XM2 (mid-rail driver)
-     - 2.44
-     - 1.97
-   * - Pull-down units XM4_1 to XM4_4 (current buffer)
-     - 2.12
-     - 1.70
-   * - Sinks xsink_left, xsink_right (follower)
-     - 2.12
-     - 1.65
-   * - Input pair MH1, MH2 (follower)
+     - 2.36
      - 1.90
-     - 1.67
+   * - Pull-down units XM4_1 to XM4_4 (current buffer)
+     - 2.07
+     - 1.65
+   * - Sinks xsink_left, xsink_right (follower)
+     - 2.04
+     - 1.59
+   * - Input pair MH1, MH2 (follower)
+     - 1.83
+     - 1.61
+   * - Error pair tail XMTAIL (current buffer)
+     - 1.64
+     - 0.94
    * - Mirror units XM6_1, XM6_2 (current buffer)
-     - 1.66
-     - 0.71
+     - 1.48
+     - 0.46
+
+Three recorded attempts on this row are kept in the pending list: two M4 replica units with a
+degenerated M3 copy (12.6 to 10.9 nA), all six M4 and M4R units at 40 by 2 µm (10.3 nA, with the
+class-AB loop down to 41 degrees and 144 µA), and a larger input pair in the mid-rail driver (10.5 nA,
+with vcm_loop down to 30 to 46 degrees at ff_cold). The filtered mid-rail tap halved the ladder's
+share (1.8 to 0.9 nA).
 
 Model
 =====
@@ -384,38 +447,39 @@ bw_level_error_pct the worst single level.
      - Worst level (%)
      - THD on the model (%)
    * - tt
-     - 4.06
-     - 4.01
-     - 1.0
-     - 26
-     - 0.21
+     - 3.26
+     - 3.12
+     - 4.4
+     - 18
+     - 0.18
    * - ss_cold
-     - 3.97
-     - 3.67
-     - 7.5
-     - 16
-     - 0.59
+     - 3.24
+     - 3.04
+     - 6.0
+     - 18
+     - 0.42
    * - ss_hot
-     - 2.91
-     - 2.83
-     - 2.6
-     - 10
-     - 1.05
+     - 2.37
+     - 2.22
+     - 6.5
+     - 21
+     - 0.98
    * - ff_hot
-     - 3.93
-     - 3.97
-     - 1.2
-     - 13
-     - 0.04
+     - 3.19
+     - 3.14
+     - 1.8
+     - 61
+     - 1.31
    * - ff_cold
-     - 5.62
-     - 5.48
-     - 2.5
-     - 14
-     - 0.05
+     - 4.40
+     - 4.12
+     - 6.3
+     - 24
+     - 0.08
 
 The THD is that of OUT on the model for a 20 µA peak-to-peak, 100 kHz sine on 12.5 µA. It misses
-the stretch row's 1 % at ss_hot, where the transimpedance curves most (tz_slope 2.9 %). At 25 µA the
+the stretch row's 1 % at ff_hot, where the model's fit at 25 µA peaks 7.3 dB against the
+transistors' 0.9 dB and its bandwidth at that level is 61 % high. At 25 µA the
 transistors' response falls only from -2.5 dB at 6 MHz to -3.0 dB at 8 MHz at tt, so a small error
 in magnitude moves that level's -3 dB point far, which is why the worst single level differs more
 than the bandwidth does.
@@ -429,7 +493,7 @@ Implementation
 
 The conveyor core is drawn by ``layout/vcii.py`` with klayout.db from devices made by Magic's own
 generators (doc/layout.rst). Its configuration ``signoff/vcii.toml`` passes with zero DRC errors in
-KLayout and Magic and an LVS match of 99 devices and 20 ports, in 33,713 µm². The mid-rail driver,
+KLayout and Magic and an LVS match of 108 devices and 24 ports, in 47,207 µm². The mid-rail driver,
 the bias block, the ladder and the channel's own devices are simulated as schematics with
 estimated wire loads and are not drawn.
 
@@ -446,11 +510,15 @@ run.
 Known limits
 ============
 
+- The compliance of X 50 mV past full scale (cbuf_headroom) and the supply rejection at ss_cold
+  (psrr) are missed, as described under Performance and Supply rejection.
 - The noise stretch row is missed, as described under Noise, and the model's THD stretch row is
-  missed at ss_hot, as described under Model.
-- The extracted core overshoots more than its schematic on the LED pulse (8.0 % against 6.2 % at tt,
-  from the pulse bench of the same run and ``signoff sim signoff/wake.toml pulse --corner tt
-  --schematic``), because the VHIGH detector couples to Z through its drawn wiring (doc/layout.rst).
-  No row binds the overshoot.
+  missed at ff_hot, as described under Model.
+- The class-AB point of the regulated common-gate loop reads 47.4 degrees at ss_cold, under its
+  design target of 50 degrees, though above the row's 45.
+- The LED pulse overshoots 5.0 % at tt and 10.0 % at ff_hot on the extracted core, within 1.3 points
+  of the schematic at every corner. No row binds the overshoot.
+- The crossings of the ranges (``make crossings``) were last run on the design before the supply,
+  handover and yield repairs, and their table is that run's.
 - The sequencer's bench runs around the model at typical parameters only. The settling at every
   corner is shown by the transistor benches wake and pulse.

@@ -328,7 +328,7 @@ once.
        XCA and XCD3 held the mirror gates to VSS above the mirror loops' bandwidth.
      - serious
      - XCA (now 4.8 pF) and XCD3 return to VDD, PB and PC are decoupled to VDD in the current buffer
-       (1.8 and 5.5 pF), and MID is filtered (Q1). The psrr bench reads 35 to 36.5 dB at four
+       (1.8 and 5.5 pF), and MID is filtered (Q1). The psrr bench reads 30.6 to 36.5 dB at four
        corners and 24.0 dB at ss_cold, where the follower's output stage and the M3 copy path still
        pass the supply at 1 MHz. The row stands in the pending list with its attempts.
      - psrr at every corner (row psrr, 30 dB), ``make review-p1`` for each supply path apart.

@@ -29,10 +29,11 @@ n-well, then the pfets whose body is another net, each group in an n-well of its
 
 The rows of ``cbuf`` are ordered so that the nodes of the class-AB loop stay short. The bottom row
 holds MTAIL, the four isolated p-wells (M1 and M2, M3, M8A, M8), then MN3 and MN3F, the class-AB
-reference, MI3A and MI3, the two degeneration resistors and the M4 devices. The top row holds XCC
-above the error pair, MLOAD and MPQ, XCD3, the M3 copy above MN3 and MN3F, the power-down pull-ups,
-the X mirror (M6 and M7) above M8, and then XCF, XCA_1 and XCA_2. The pfets on VDD share one n-well,
-which also lies under XCD3.
+reference, MI3A and MI3, the two degeneration resistors, the M4 devices and the three capacitors
+XCPC_1 to XCPC_3 that decouple PC. The top row holds XCC above the error pair, MLOAD and MPQ, XCD3, the
+M3 copy above MN3 and MN3F, the power-down pull-ups, the X mirror (M6 and M7) above M8, and then XCF,
+XCA_1 to XCA_3 and XCPB. The pfets on VDD share one n-well, which also lies under XCD3. The core has
+grown into a longer strip with these capacitors; its floorplan is redrawn with the other blocks.
 
 Each group of units sits in a tap ring on its body. An isolated p-well has its p-tap ring on the body
 net, inside an n-well ring on VDD over the deep n-well. Neighbouring deep n-wells share a wall, and
@@ -106,17 +107,18 @@ M1 (A), M2 (B)                                        D A B B A A B B A D       
 M3                                                    one unit, 20 fingers        p-well on Y
 M8A, M8                                               one unit each, 2 fingers    p-wells on gate3 and gate6
 M4 (A), M4R (R)                                       D A A R R A A D             substrate
-M4C, M4RC                                             side by side, 8 fingers     substrate
+M4C, M4RC                                             side by side, 8 and 4 fingers substrate
 MN3 (A), MN3F (B)                                     D A B B A D                 substrate
 RN3, RN3F                                             side by side                substrate
 MQ1, MQ2, M5                                          side by side                substrate
 MTAIL                                                 one unit                    substrate
 MI3A, MI3                                             side by side                substrate
-M7 (B), M6 (A)                                        D B B A A B B D             n-well on VDD
+M7 (B), M6 (A), 3 um long                             D B B A A B B D             n-well on VDD
 MP3C (C), MP3A, MP3B                                  D C A B C D                 n-well on VDD
 MLOAD, MPQ                                            side by side                n-well on VDD
 MPD3, MPD6                                            side by side                n-well on VDD
-XCC, XCD3, XCF, XCA_1, XCA_2                          one each                    top row of cbuf
+XCC, XCD3, XCF, XCA_1 to XCA_3, XCPB                  one each                    top row of cbuf
+XCPC_1 to XCPC_3                                      one each                    bottom row of cbuf
 MH1 (A), MH2 (B)                                      D A B B A D                 p-well on ns
 ML1 (A), ML2 (B), handover (H)                        D H H H H A B B A H H H H D n-well on ps
 mirror_left (A), mirror_right (B)                     D A B B A D                 n-well on VDD
@@ -127,24 +129,30 @@ MP, MH7                                               side by side              
 MP_switch, MH7_switch                                 side by side                n-well on VDD
 MN, ML7                                               side by side                substrate
 MN_switch, ML7_switch                                 side by side                substrate
-high_x (A), high_ref (B), high_tail, high_sink        A B A, then the tails       substrate
+high_x, high_ref, high_tail, high_turn, high_pull     side by side                substrate
 low_mirror (A), low_diode (B)                         A B A                       substrate
 tail_n, tail_n_pass, tail_n_off                       side by side                substrate
 float_n, replica_float_n, replica_mn, replica_sink    side by side                substrate
 precharge_gp_n, precharge_gn                          side by side                substrate
-low_idle, low_inv_n, low_buf_n, high_idle, high_inv_n side by side                substrate
+low_idle, low_turn, low_pull, low_clamp, low_keep     side by side                substrate
+high_load, low_load                                   eight snaked bars each      substrate
 tail_p, low_source, replica_source                    side by side                n-well on VDD
 high_diode, high_mirror                               side by side                n-well on VDD
 replica_mp, precharge_gp_p                            side by side                n-well on VDD
-low_inv_p, low_buf_p, high_inv_p                      side by side                n-well on VDD
+low_up, low_push, high_clamp, high_keep               side by side                n-well on VDD
 float_p                                               10 fingers                  n-well on gp
 replica_float_p                                       5 fingers                   n-well on pr
 C1 with zero_p, C2 with zero_n                        one each                    bottom row of vbuf
 ===================================================== =========================== ==========================
 
 The handover sits on both sides of ML1 and ML2 in the same n-well, so that its centroid is theirs
-and the pair has real neighbours in place of dummies. The small devices of the detectors, the logic
-gates and the precharge switches are grouped by well in the same way, side by side.
+and the pair has real neighbours in place of dummies. The small devices that steer the rail devices
+and the precharge switches are grouped by well in the same way, side by side.
+
+The gate resistors of the two rail switches (high_load and low_load, 157 um of res_high_po_0p35
+each) are drawn by the generator as eight snaked bars of 20.03 um, which Magic extracts as one
+resistor of 156.99 um. The snaked generator leaves the two heads in li alone, so the script adds
+their contacts and met1.
 
 The Miller resistors of ``vbuf`` each sit in their own p-tap ring on VSS, and their heads reach out to
 opposite sides, so that the stub of the far head passes the near one. The degeneration resistors RN3
@@ -170,13 +178,18 @@ straps are therefore drawn next to the gates, and those of X, Z and ZS farthest 
 no tap strap runs beside a net that swings with the signal. X's track lies between those of VSS and
 VDD for the same reason.
 
-In ``cbuf`` the class-AB loop (Y, M3, drain3, gate3, the M3 copy, copy3, MN3F and the pull-down gate)
-is the most sensitive to coupling. On the extracted core a coupling from copy3 to drain3, or to
+In ``cbuf`` the class-AB loop (Y, M3, CMO, gate3, the M3 copy, copy3, MN3F and the pull-down gate)
+is the most sensitive to coupling. On the extracted core a coupling from copy3 to CMO, or to
 stack2 (the gate of M5), costs about one degree of that loop's phase margin for every 5 fF. The
-tracks that both rows of ``cbuf`` use therefore run in a fixed order (PGI, RGO, Y, VCM, copy3, input6,
-drain3, gate3, gate6, stack2), which leaves copy3 between VCM and input6 (3.2 pF to VSS), and in the
-M3 copy the VDD strap runs between those of copy3 and drain3. Together with the row order above, this
-took copy3's coupling to drain3 from 8.5 fF to 1.3 fF and to Y from 10.5 fF to 1.1 fF.
+tracks that both rows of ``cbuf`` use therefore run in a fixed order (PGI, RGO, Y, VCM, copy3, SMO,
+CMO, gate3, gate6, stack2), which leaves copy3 between VCM and SMO (4.8 pF to VDD), and in the M3
+copy the VDD strap runs between those of copy3 and CMO (the drain of M3, once named drain3). In the
+first drawing with this order, copy3's coupling to drain3 fell from 8.5 fF to 1.3 fF and to Y from
+10.5 fF to 1.1 fF.
+
+The two local mirror loops are opened at the gates of their followers: SMO (the drains of M6) and SMI
+(M8's gate), CMO and CMI (M8A's gate) each have a track and a port of their own, and the channel joins
+each pair outside the core.
 
 The nets that the core joins (VSS, X, VDD, NB, NC, PB and PC, from the bottom) take the lowest tracks
 of both channels in that order. ``vbuf`` is placed with these tracks in line with those of ``cbuf``,
@@ -186,7 +199,7 @@ on a piece of its track drawn there again.
 Results
 -------
 
-DRC, LVS, extraction and the core_dc bench ran through ``signoff run signoff/vcii.toml -j 2``, which
+DRC, LVS, extraction and the core_dc bench ran through ``signoff run signoff/vcii.toml``, which
 ended with every check passing. The capacitance is Magic's, of wiring only, and wire resistance is
 not extracted.
 
@@ -195,10 +208,10 @@ Check                           Result
 =============================== ==================================================================
 DRC, sky130A_mr.drc (KLayout)   no marker in vcii
 DRC, Magic drc(full)            no marker in vcii
-LVS of vcii                     99 devices and 20 ports match ``spice/vcii.spice``
-Size of vcii                    457.93 x 73.62 um (33,713 um2)
-Size of cbuf and vbuf           248.39 x 61.69 um and 208.04 x 69.75 um
-Wiring capacitance (Magic)      2,800 fF in all
+LVS of vcii                     108 devices and 24 ports match ``spice/vcii.spice``
+Size of vcii                    597.56 x 79.00 um (47,207 um2)
+Size of cbuf and vbuf           343.59 x 79.00 um and 252.47 x 69.75 um
+Wiring capacitance (Magic)      3,649 fF in all
 =============================== ==================================================================
 
 The same run holds the planted fault ``tests/faults/m7_drain_via.patch``, which drops the via between
@@ -206,69 +219,46 @@ the drain stripe of the leftmost M7 unit and the X strap. LVS then finds one mor
 net in the layout than in the schematic, and the fault is reported as caught.
 
 core_dc sweeps the photocurrent through the extracted core with the other blocks as schematics, and
-``signoff sim signoff/vcii.toml core_dc --schematic`` ran the same bench on the schematic.
+``signoff sim signoff/vcii.toml core_dc --schematic`` ran the same bench on the schematic. pulse's
+overshoot_pct comes from the channel's sign-off run (extracted) and from ``signoff sim
+signoff/wake.toml pulse --schematic`` at each corner.
 
-========= ============================ ===========
-Corner    slope_error_pct, extracted   schematic
-========= ============================ ===========
-tt        0.872                        0.872
-ss_cold   2.171                        2.175
-ss_hot    2.919                        2.923
-ff_hot    0.189                        0.200
-========= ============================ ===========
+========= ========================== =========== ====================== ===========
+Corner    slope_error_pct, extracted schematic   overshoot_pct, extracted schematic
+========= ========================== =========== ====================== ===========
+tt        1.013                      1.013       5.03                   5.06
+ss_cold   0.125                      0.123       2.55                   1.92
+ss_hot    0.523                      0.526       3.82                   3.69
+ff_hot    1.534                      1.539       9.99                   10.75
+ff_cold                                          6.93                   5.68
+========= ========================== =========== ====================== ===========
 
-``signoff/wake.toml`` gives ``vcii`` this layout, so every bench of the channel simulates the
-extracted core. The figures below came from ``signoff sim signoff/wake.toml BENCH --corner C``, and
-the schematic's from the same command with ``--schematic``, when the core was first extracted. The
-mid-rail driver's compensation and VHIGH changed after them (doc/failures.rst), so the datasheet
-gives the current figures. With those changes the pulse overshoot at tt reads 8.0 % extracted
-against 6.2 % on the schematic.
+The core's own configuration has no ff_cold corner. The detectors of the follower and their logic
+are gone, and the extracted overshoot now lies within 1.3 points of the schematic's at every corner
+(8.0 % against 6.2 % at tt before). The wiring and floorplan repairs of the design review's P4 and P5
+wait for the drawing of the other blocks.
 
-============================================ ============ ===========
-Figure                                       extracted    schematic
-============================================ ============ ===========
-tz_ac bw_mhz, tt                             4.04         4.09
-tz_ac bw_mhz, ss_cold                        3.96         4.00
-tz_ac bw_mhz, ss_hot                         2.89         2.95
-tz_ac bw_mhz, ff_hot                         3.90         3.96
-tz_ac peaking_db, tt                         0.42         0.42
-tz_ac peaking_db, ss_cold                    0.38         0.37
-tz_ac peaking_db, ss_hot                     0.28         0.28
-tz_ac peaking_db, ff_hot                     0.63         0.62
-tz_dc slope_error_pct, tt                    0.872        0.872
-tz_dc slope_error_pct, worst of 20 samples   3.86         2.53
-rgc_loop pm_deg, tt                          50.5         55.3
-rgc_loop pm_deg, ss_cold                     48.6         53.2
-rgc_loop pm_deg, ss_hot                      52.6         56.0
-rgc_loop pm_deg, ff_hot                      53.4         57.3
-follower_loop pm_deg, tt                     71.8         74.3
-vcm_loop pm_deg, tt                          50.2         47.8
-wake settle_us, tt                           1.42         1.32
-wake hold_offset_mv, tt                      7.77         7.76
-supply active_ua, tt                         135.7        135.7
-supply powerdown_na, tt                      0.198        0.142
-pulse gain_error_pct, tt                     0.734        0.733
-pulse overshoot_pct, tt                      10.3         6.2
-============================================ ============ ===========
+Junctions of the isolated p-wells
+---------------------------------
 
-The transimpedance response follows the schematic within 0.06 MHz and 0.02 dB at every corner,
-and the couplings into the ladder taps stay small (6.7 fF on VHIGH, of which 0.4 fF to X, and 8.8 fF
-on VLOW, of which 0.3 fF to X and 0.2 fF to ZS). The mismatch samples differ from the schematic's
-because the extracted netlist holds each unit as a device of its own.
+Magic extracts the junction of an isolated p-well to its deep n-well at about a third of the kit's
+value (25.6 fF for M3's p-well on Y, where the kit's diode gives 77 fF at 0.9 V). The deep n-wells
+stay on VDD. ``make layout`` measures each isolated p-well of the drawing and writes its junction to
+VDD into ``build/layout/wells.spice``, as a capacitor of the kit's value at 0.9 V of reverse bias,
+the least bias of any of these wells at tt. rgc_loop, local_loop and psrr include that file, so the
+junction is counted once by Magic and once more by the file, which errs towards less margin. The
+kit's diode itself, in place of the capacitor, stopped the channel's operating point at 25 uA from
+converging.
 
-Every rgc_loop margin is set by the class-AB loop at 25 uA. Its extracted margin stays 3.5 to 5 degrees
-below the schematic's. At tt, 2.5 degrees of that is wiring capacitance to the supplies, 1.8 degrees
-is coupling between nets and 0.5 degrees comes from the extracted junctions. The largest couplings
-left are Y to drain3, whose straps run side by side in M3, and PGO to X in M5, each worth about 0.4
-degrees.
-A first drawing of this schematic, with the rows in the order of the previous one and the tracks in
-alphabetical order, read 48.3 degrees at tt and 46.3 at ss_cold.
-
-The pulse overshoot comes from ``vbuf``, which is drawn as before. Its VHIGH detector node (above)
-is coupled by 7.7 fF to the inverter output above_bar and by 5.2 fF to high_sense. Taking either
-coupling alone out of the extracted netlist brings the overshoot to 6.6 % or 7.0 %. Their two tracks
-are neighbours in the channel, and a trial that parted them read 9.0 %, so most of this coupling lies
-in the detector's groups.
+======= ============ ============== ==========
+Net     Area (um2)   Perimeter (um) Added (fF)
+======= ============ ============== ==========
+tail    310.2        77.1           109.4
+Y       213.5        60.2           77.4
+gate3   85.3         37.8           35.0
+gate6   85.3         37.8           35.0
+ns      195.0        57.0           71.3
+======= ============ ============== ==========
 
 Not drawn yet
 -------------
