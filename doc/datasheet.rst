@@ -197,7 +197,8 @@ cycles then add 0.25 µs to the wake.
 
 The mid-rail driver overshoots by about 0.3 V when it is enabled and settles in about 0.3 µs (see
 the wake curve), so with a short hold OUT follows VCM through that overshoot. The wake bench ran at
-every hold count and corner (``make hold-sweep``, on the design of this datasheet). OUT is within 1% of its final value when READY
+every hold count and corner (``make hold-sweep``, last run on the design before the supply,
+handover and yield repairs, whose figures the following sentences and table give). OUT is within 1% of its final value when READY
 rises at every count, so the least count that keeps the 1% figure is 0, because READY waits at least
 7 cycles after HOLD falls and 15 after EN. The wake stays within 2 µs at every corner for counts of
 0 to 12 and is shortest for counts of 2 to 5 (1.09 to 1.36 µs). Each cycle beyond 5 adds 0.125 µs,
