@@ -161,9 +161,9 @@ longer runs stay outside CI, and each writes its result into doc/:
 | Target | Run | Result |
 |---|---|---|
 | `make review-p1` | the supply signal on each supply path of the channel apart (core, mid-rail driver, bias and ladder, logic) at tt, ss_cold and ss_hot, on the schematic | doc/datasheet.rst, Supply rejection |
-| `make crossings` | each block's bench at the crossings of the supply, temperature and passive ranges that the sign-off corners leave out | doc/crossings.rst |
+| `make crossings` | each block's bench at the crossings of the supply, temperature and passive ranges that the sign-off corners leave out | doc/crossings.rst (last run on the design before the supply, handover and yield repairs) |
 | `make hold-sweep` | the wake bench at every hold count from 0 to 15 and every corner | doc/hold_sweep.rst (last run on the design before the supply, handover and yield repairs) |
-| `make model-defaults` | the model bench at tt, whose parameters become the model's defaults | model/wake_tia.va |
+| `make model-defaults` | the model bench at tt, whose parameters become the model's defaults | model/wake_tia.va (last run on the design before the supply, handover and yield repairs) |
 
 ## Layout of the tree
 
