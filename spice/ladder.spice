@@ -36,7 +36,7 @@ XCF_8 MID VDD sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ matched to xcf_1
 * its source barely conducts at ss, 1.62 V. In power-down TOP and BOT rest at VSS, so the divider draws
 * nothing although HOLD is high.
 XRPT TOP PH VSS sky130_fd_pr__res_high_po_0p35 l=18.4 $ 20 kohm, of the string's width so that both bow alike with voltage
-XPSH PH HOLD MID MID sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 250 ohm at ss_cold, so the two drops differ by well under a mV
+XPSH PH HOLD MID MID sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 200 ohm at ss_cold, so the two drops differ by well under a mV
 XNSH MID HOLD NH NH sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xpsh
 * the two switches leave half their channel charge each on MID as they open; a dummy of the same size
 * turns on just after them and takes it back
