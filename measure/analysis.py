@@ -85,6 +85,22 @@ def overshoot_pct(time, value, start, stop, before, after):
     return 100.0 * max(0.0, float(beyond.max()))
 
 
+def excursion_after_crossing(time, value, final, after):
+    """Largest distance of a waveform from `final` once it has first reached it after `after`.
+
+    A waveform that never reaches `final` after `after` has no overshoot and gives zero.
+    """
+    time, value = _checked(np.asarray(time, float), np.asarray(value, float))
+    if not time[0] <= after < time[-1]:
+        raise MeasureError(f"{after:g} s is not inside the run")
+    start = np.searchsorted(time, after)
+    side = np.sign(value[start:] - final)
+    reached = np.nonzero(side != side[0])[0] if side[0] != 0 else np.array([0])
+    if reached.size == 0:
+        return 0.0
+    return float(np.max(np.abs(value[start + reached[0]:] - final)))
+
+
 def tian_loop_gain(v_sense_voltage_run, i_probe_voltage_run, v_node_current_run, i_probe_current_run):
     """Loop gain from the two runs of a Tian probe.
 

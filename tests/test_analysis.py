@@ -255,3 +255,43 @@ def test_overshoot_rising_and_falling_steps():
     assert analysis.overshoot_pct(time, 0.2 + 0.4 * (1 - np.exp(-time / 1e-7)), 0, 2e-6, 0.2, 0.6) == 0.0
     with pytest.raises(MeasureError):
         analysis.overshoot_pct(time, time, 0, 2e-6, 0.3, 0.3)
+
+
+# start-up excursion of the mid-rail
+
+def piecewise(time, points):
+    return np.interp(time, [t for t, _ in points], [v for _, v in points])
+
+
+def test_excursion_reads_overshoot_or_undershoot_whichever_is_larger():
+    time = np.linspace(0, 4e-6, 4001)
+    over_first = piecewise(time, [(0, 0), (1e-6, 0.0), (1.2e-6, 1.2), (1.5e-6, 0.9), (2e-6, 1.0), (4e-6, 1.0)])
+    under_larger = piecewise(time, [(0, 0), (1e-6, 0.0), (1.2e-6, 1.1), (1.5e-6, 0.7), (2e-6, 1.0), (4e-6, 1.0)])
+    assert analysis.excursion_after_crossing(time, over_first, 1.0, 0.5e-6) == pytest.approx(0.2, abs=1e-6)
+    assert analysis.excursion_after_crossing(time, under_larger, 1.0, 0.5e-6) == pytest.approx(0.3, abs=1e-6)
+    doubled = 1.0 + 2 * (over_first - 1.0)
+    assert analysis.excursion_after_crossing(time, doubled, 1.0, 0.5e-6) == pytest.approx(0.4, abs=1e-6)
+
+
+def test_excursion_of_falling_approach_and_of_monotonic_one():
+    time = np.linspace(0, 4e-6, 4001)
+    falling = piecewise(time, [(0, 1.5), (1e-6, 0.9), (2e-6, 1.0), (4e-6, 1.0)])
+    assert analysis.excursion_after_crossing(time, falling, 1.0, 0.0) == pytest.approx(0.1, abs=1e-6)
+    monotonic = 1.0 - np.exp(-time / 0.2e-6)
+    assert analysis.excursion_after_crossing(time, monotonic, 1.0, 0.0) == 0.0
+
+
+def test_excursion_ignores_what_comes_before_its_start():
+    time = np.linspace(0, 4e-6, 4001)
+    early_spike = piecewise(time, [(0, 0), (0.2e-6, 1.5), (0.4e-6, 0.0), (1e-6, 0.0), (2e-6, 1.0), (4e-6, 1.0)])
+    assert analysis.excursion_after_crossing(time, early_spike, 1.0, 0.5e-6) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_excursion_rejects_start_outside_run_and_garbled_input():
+    time = np.linspace(0, 4e-6, 401)
+    with pytest.raises(MeasureError):
+        analysis.excursion_after_crossing(time, np.ones_like(time), 1.0, 5e-6)
+    garbled = np.ones_like(time)
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        analysis.excursion_after_crossing(time, garbled, 1.0, 0.0)
