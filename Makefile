@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # the post scripts that signoff runs find this python first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl model setup test layout picture flow signoff pulse crossings review-r1 review-r4 review-r8 review-p1 hold-sweep datasheet model-defaults clean
+.PHONY: all rtl model setup test layout picture flow signoff pulse crossings review-r1 review-r4 review-r8 review-p1 hold-sweep wake-samples datasheet model-defaults clean
 
 all: setup rtl model layout
 
@@ -101,6 +101,12 @@ datasheet: setup
 	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
 	$(VENV)/bin/python doc/results_table.py rst $(RUN)/values.csv > doc/results.rst
 	$(VENV)/bin/python doc/curves.py $(RUN) doc
+
+# the wake and the supply rejection over 10 fixed-seed samples at the slow corners, outside CI
+wake-samples: all
+	$(SIGNOFF) sim $(CONFIG) wake psrr --corner ss_cold,ss_hot --samples 10 -j 4 \
+	  --out build/signoff/wake-samples | tee build/signoff/wake-samples.log
+	python3 doc/samples_table.py build/signoff/wake-samples/spec > doc/results_samples.rst
 
 # wake against the hold count at every corner, outside CI, for the datasheet
 HOLD_COUNTS := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15

@@ -10,7 +10,9 @@ ipd VCM PDA dc {level}
 .save v(OUT) v(VCM) v(BOARD) v(EN_REQ) v(EN) v(HOLD) v(DRIVE) v(READY)
 .control
 set num_threads=1
-tran 2n 9u 0 2n
+* a maximum step of 20 ns halves the run against 2 ns and moved the settle by under 4 ns and the hold
+* offset by 0.5 mV at tt and ss_hot; ngspice keeps one maximum step for the whole run
+tran 2n 9u 0 20n
 wrdata wake.txt v(OUT) v(VCM) v(BOARD) v(EN_REQ) v(EN) v(HOLD) v(DRIVE) v(READY)
 .endc
 .end

@@ -20,7 +20,8 @@ ipd VCM PDA dc 0
 vx X_SOURCE 0 dc 0
 rx X_SOURCE X 1k
 
-.dc vx 0 {vdd} 2m
+* steps of 10 mV: the handovers fade over about 100 mV, and 2 mV steps moved either figure by 2 mV
+.dc vx 0 {vdd} 10m
 .save v(X) v(OUT) v(VCM) v(VHIGH) v(VLOW)
 .control
 set num_threads=1

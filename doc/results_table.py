@@ -96,6 +96,9 @@ def rst(path):
         cells += cells_of(row, values.get(row["name"], {}))
         cells.append(SOURCES.get(row["figure"].split(".")[0], CHANNEL))
         lines.append("   * - " + "\n     - ".join(cells))
+    lines += ["", "The wake and the supply rejection over 10 fixed-seed mismatch samples at each slow corner, from",
+              "``make wake-samples`` on the same design (extracted core, other blocks schematic):", "",
+              ".. include:: results_samples.rst"]
     print("\n".join(lines))
 
 

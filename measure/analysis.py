@@ -1,7 +1,6 @@
 """Figures of the transimpedance channel from simulated waveforms and sweeps."""
 
 import numpy as np
-from scipy import stats
 
 from measure.wrdata import MeasureError
 
@@ -19,12 +18,24 @@ def _checked(*arrays):
 
 
 def fit_slope(x, y, low, high):
-    """Least-squares slope of y(x) over low <= x <= high."""
+    """Least-squares slope of y(x) over low <= x <= high.
+
+    Each point is weighted by the span of x that it stands for (trapezoid weights), so the fit
+    approaches the continuous one whatever the sweep's step. An unweighted fit of a curve that
+    bends at the window's ends moves with the step.
+    """
     x, y = _checked(np.asarray(x, float), np.asarray(y, float))
     window = (x >= low * (1 - 1e-9)) & (x <= high * (1 + 1e-9))
     if window.sum() < 3:
         raise MeasureError(f"fewer than three points in the fit window {low:g} to {high:g}")
-    return stats.linregress(x[window], y[window]).slope
+    x, y = x[window], y[window]
+    spans = np.diff(x)
+    if np.any(spans <= 0):
+        raise MeasureError("the sweep does not rise inside the fit window")
+    weight = np.concatenate([[spans[0]], spans[:-1] + spans[1:], [spans[-1]]]) / 2
+    x_mean = np.sum(weight * x) / weight.sum()
+    y_mean = np.sum(weight * y) / weight.sum()
+    return np.sum(weight * (x - x_mean) * (y - y_mean)) / np.sum(weight * (x - x_mean) ** 2)
 
 
 def slope_error_pct(current, output, gain_resistance, low=0.5e-6, high=25e-6):

@@ -35,6 +35,22 @@ def test_skewed_gain_resistor_follows_its_own_value():
     assert abs(skewed - nominal) < 0.1
 
 
+def test_slope_fit_follows_the_continuous_fit_whatever_the_step():
+    # the least-squares line through x**3 on 0 to 1 has a slope of 12 (1/5 - 1/8) = 0.9; nine
+    # unweighted points give 0.934
+    coarse = np.linspace(0, 1, 9)
+    fine = np.linspace(0, 1, 401)
+    assert analysis.fit_slope(coarse, coarse ** 3, 0, 1) == pytest.approx(0.9, abs=0.015)
+    assert analysis.fit_slope(fine, fine ** 3, 0, 1) == pytest.approx(0.9, abs=1e-4)
+    assert analysis.fit_slope(fine, -2 * fine ** 3, 0, 1) == pytest.approx(-1.8, abs=2e-4)
+
+
+def test_slope_fit_rejects_a_sweep_that_turns_back():
+    current = np.array([0.0, 1.0, 2.0, 1.5, 3.0, 4.0]) * 1e-6
+    with pytest.raises(MeasureError):
+        analysis.fit_slope(current, current, 0, 5e-6)
+
+
 def test_slope_rejects_bad_resistance_and_empty_window():
     current = np.linspace(0, 30e-6, 61)
     with pytest.raises(MeasureError):

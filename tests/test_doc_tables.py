@@ -59,3 +59,41 @@ def test_results_span_of_a_row_with_both_bounds(tmp_path):
     found = results_table.read(run)["tz_slope_yield_ss_hot"]
     assert results_table.cells_of(row, found) == ["", "", "-2.91 to 2.01", "", ""]
     assert results_table.limit_text(row) == "-5 to 5"
+
+
+import samples_table  # noqa: E402
+
+
+def sample_runs(folder, bench, corner, logs):
+    for number, text in enumerate(logs, start=1):
+        run = folder / bench / f"{corner}_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+
+
+def test_samples_span_in_either_order(tmp_path):
+    sample_runs(tmp_path, "psrr", "ss_cold", ["min_db = 27.2\n", "min_db = 22.7\n", "min_db = 25\n"])
+    sample_runs(tmp_path, "psrr", "ss_hot", ["min_db = 28.6\n", "min_db = 31.9\n"])
+    runs = samples_table.read(tmp_path, "psrr")
+    assert samples_table.span([run["min_db"] for run in runs["ss_cold"]]) == "22.7 to 27.2"
+    assert samples_table.span([run["min_db"] for run in runs["ss_hot"]]) == "28.6 to 31.9"
+    assert sorted(runs) == ["ss_cold", "ss_hot"]
+
+
+def test_samples_ignore_the_nominal_run(tmp_path):
+    sample_runs(tmp_path, "psrr", "ss_cold", ["min_db = 24\n"])
+    (tmp_path / "psrr" / "ss_cold").mkdir()
+    (tmp_path / "psrr" / "ss_cold" / "post.log").write_text("min_db = 99\n")
+    assert [run["min_db"] for run in samples_table.read(tmp_path, "psrr")["ss_cold"]] == [24.0]
+
+
+def test_samples_reject_garbled_and_missing_runs(tmp_path):
+    sample_runs(tmp_path, "psrr", "ss_cold", ["min_db 24\n"])
+    with pytest.raises(SystemExit):
+        samples_table.read(tmp_path, "psrr")
+    with pytest.raises(SystemExit):
+        samples_table.read(tmp_path, "wake")
+    empty = tmp_path / "other"
+    (empty / "wake" / "ss_cold_sample_1").mkdir(parents=True)
+    with pytest.raises(SystemExit):
+        samples_table.read(empty, "wake")
