@@ -29,6 +29,18 @@ RAMP_START, RAMP_TIME = 1e-6, 30e-6
 PD_CAPACITANCE, PD_SHUNT, PD_SERIES = 10e-12, 50e6, 50.0
 
 
+def temperature(header):
+    """The corner's temperature in Celsius, from the .temp card of the run's header."""
+    for line in Path(header).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".temp":
+            try:
+                return float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{header}: .temp is not a number") from None
+    raise MeasureError(f"{header}: no .temp card")
+
+
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
@@ -48,11 +60,11 @@ def transistor_deck(title, header, netlist, body, control):
     return "\n".join(lines)
 
 
-def model_deck(title, header, parameters, body, control):
+def model_deck(title, header, parameters, body, control, instance="ndut IN VCM OUT IREF EN HOLD DRIVE VDD 0 channel"):
     card = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     lines = [title, f".include {header}",
              f".include {ROOT / 'benches/fixture_channel.spice'}", f".include {ROOT / 'benches/fixture_static.spice'}",
-             f".model channel wake_tia {card}", "ndut IN VCM OUT IREF EN HOLD DRIVE VDD 0 channel",
+             f".model channel wake_tia {card}", instance,
              body, ".control", "set num_threads=1", f"pre_osdi {ROOT / 'build/model/wake_tia.osdi'}",
              control, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -144,11 +156,7 @@ def enable_run(folder, header, netlist, vdd):
     return read_columns(folder / "enable.txt", ["vcm"])
 
 
-def low_frequency(data, name):
-    return complex(data[name][0])
-
-
-def parameters_from_blocks(dc, clip, runs, enable, vdd):
+def parameters_from_blocks(dc, clip, runs, enable, vdd, ut):
     current = dc["scale"]
     x = dc["x"] - dc["vcm"]
     window = (current >= FIT_LOW) & (current <= FIT_HIGH)
@@ -170,44 +178,34 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd):
     alpha, alpha_2, alpha_3 = extract.curvature(x, dc["out"] - dc["vcm"], x[window][0], x[window][-1])
     v_offset = float(np.interp(0.0, x, dc["out"] - dc["vcm"]))
 
-    # y terminal and its reference: a first guess against VCM, the reference from the run that drives
-    # VCM, then the terminal at each level against that reference
+    # beta over every level at once, with the X node as modelled
+    frequency = typical["tz"]["scale"]
+    s = 2j * np.pi * frequency
+    x_model = 1 / (1 / r_g + 1 / r_x + s * c_x)
+    currents = [float(level.rstrip("u")) * 1e-6 for level in LEVELS]
+    copies = [(runs[level]["tz"]["x"] - runs[level]["tz"]["vcm"]) / runs[level]["tz"]["y_current"] / x_model for level in LEVELS]
+    i_ab, k_mirror, c_gate6, c_copy = extract.fit_beta(frequency, currents, copies, POLE_FIT_MAX, ut)
+
+    # y terminal and its reference: a first guess against VCM at the typical level, the reference from
+    # the run that drives VCM, then the terminal over every level against that reference
     run = typical["tz"]
-    frequency = run["scale"]
     y_fit = extract.fit_y_terminal(frequency, (run["y"] - run["vcm"]) / run["y_current"], POLE_FIT_MAX * 2)
     driven = runs["vcm"]
     reference = (driven["y"] - driven["y_current"] * extract.y_terminal(frequency, *y_fit)) / driven["vcm"]
     f_reference = extract.fit_lowpass(frequency, reference, POLE_FIT_MAX)[1]
     following = 1 / (1 + 1j * frequency / f_reference)
-    y_fits = [extract.fit_y_terminal(frequency, (runs[level]["tz"]["y"] - following * runs[level]["tz"]["vcm"])
-                                     / runs[level]["tz"]["y_current"], POLE_FIT_MAX * 2) for level in LEVELS]
+    impedances = [(runs[level]["tz"]["y"] - following * runs[level]["tz"]["vcm"]) / runs[level]["tz"]["y_current"] for level in LEVELS]
+    n_y, a_y, f_y, f_cg, c_y = extract.fit_y_over_levels(frequency, currents, impedances, POLE_FIT_MAX * 2, i_ab, ut)
 
     # mid-rail driver: what the injected current and the channel's returns leave to it
-    s = 2j * np.pi * frequency
     cathode = driven["y"] + PD_SERIES * driven["y_current"] - driven["vcm"]
     returned = (driven["x"] - driven["vcm"]) / r_g + cathode * (s * PD_CAPACITANCE + 1 / PD_SHUNT)
     r_vcm, f_vcm, r_vcm_high, f_vcm_high, c_vcm = extract.fit_y_terminal(frequency, driven["vcm"] / (1 + returned), RESPONSE_FIT_MAX)
 
-    # beta and alpha at each level, second order with a zero
-    x_model = 1 / (1 / r_g + 1 / r_x + s * c_x)
-    beta_fits, alpha_fits, x_levels, currents = [], [], [], []
-    for level in LEVELS:
-        run = runs[level]["tz"]
-        copy = (run["x"] - run["vcm"]) / run["y_current"] / x_model
-        beta_fits.append(extract.fit_response(frequency, copy / copy[0], RESPONSE_FIT_MAX)[1:])
-        alpha_fits.append(extract.fit_response(frequency, run["out"] / run["x"], RESPONSE_FIT_MAX)[1:])
-        amps = float(level.rstrip("u")) * 1e-6
-        currents.append(amps)
-        x_levels.append(float(np.interp(amps, current, x)))
-
-    def moving(name, levels, fits):
-        poles, zeros, f0s, qs = zip(*fits)
-        found = {}
-        for key, values, fit in ((f"f_{name}_pole", poles, extract.moving_pole), (f"t_{name}", zeros, extract.moving_value),
-                                 (f"f_{name}", f0s, extract.moving_pole), (f"q_{name}", qs, extract.moving_pole)):
-            value, value_1, value_2 = fit(levels, values)
-            found.update({key: value, f"{key}_1": value_1, f"{key}_2": value_2})
-        return found
+    # follower over every level at once
+    g_follower = extract.I_FOLLOWER / (extract.SLOPE_FACTOR * ut)
+    followers = [runs[level]["tz"]["out"] / runs[level]["tz"]["x"] for level in LEVELS]
+    c_follower, c_zero, c_output, c_load = extract.fit_follower(frequency, followers, RESPONSE_FIT_MAX, g_follower)
 
     # z output resistance at 1 kHz, with the load's own current taken out
     z_run = runs[TYPICAL_LEVEL]["z"]
@@ -224,19 +222,17 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd):
     vcm_slew, tau_vcm, delay = extract.enable_response(enable["scale"], enable["vcm"], ENABLE_AT, final)
     tau_bias = extract.bias_lag(delay, final, vcm_slew, tau_vcm)
 
-    parameters = {"r_g": r_g, "f_reference": f_reference, "f_y": y_fits[LEVELS.index(TYPICAL_LEVEL)][1],
-                  "beta": beta, "beta_2": beta_2, "beta_3": beta_3, "r_x": r_x, "c_x": c_x,
-                  "alpha": alpha, "alpha_2": alpha_2, "alpha_3": alpha_3,
+    parameters = {"r_g": r_g, "i_ab": i_ab, "n": extract.SLOPE_FACTOR,
+                  "n_y": n_y, "a_y": a_y, "f_y": f_y, "f_cg": f_cg, "c_y": c_y, "f_reference": f_reference,
+                  "beta": beta, "beta_2": beta_2, "beta_3": beta_3, "k_mirror": k_mirror, "c_smo": extract.C_SMO,
+                  "c_gate6": c_gate6, "c_copy": c_copy, "r_source": extract.R_SOURCE, "r_x": r_x, "c_x": c_x,
+                  "alpha": alpha, "alpha_2": alpha_2, "alpha_3": alpha_3, "i_follower": extract.I_FOLLOWER,
+                  "c_follower": c_follower, "c_zero": c_zero, "c_output": c_output, "c_load": c_load,
                   "v_offset": v_offset, "r_z": r_z, "z_low": z_low, "z_high": z_high,
                   "mid_ratio": final / vdd, "r_vcm": r_vcm, "f_vcm": f_vcm, "r_vcm_high": r_vcm_high,
                   "f_vcm_high": f_vcm_high, "c_vcm": c_vcm,
                   "vcm_slew": vcm_slew, "tau_vcm": tau_vcm, "tau_bias": tau_bias}
-    for index, name in ((0, "r_y"), (2, "r_cg"), (3, "f_cg"), (4, "c_y")):
-        value, value_1, value_2 = extract.moving_pole(currents, [fit[index] for fit in y_fits])
-        parameters.update({name: value, f"{name}_1": value_1, f"{name}_2": value_2})
-    parameters.update(moving("beta", currents, beta_fits))
-    parameters.update(moving("alpha", x_levels, alpha_fits))
-    return parameters, {"beta_pole": [fit[2] for fit in beta_fits], "alpha_pole": [fit[2] for fit in alpha_fits]}
+    return parameters
 
 
 # the same benches on the model
@@ -260,6 +256,22 @@ def model_dc(folder, header, parameters):
     return abs(analysis.slope_error_pct(data["scale"], data["out"], parameters["r_g"], FIT_LOW, FIT_HIGH))
 
 
+def model_enable(folder, header, parameters, vdd):
+    # the same edge and HOLD as the transistors' enable run
+    body = "\n".join([f"venable ENABLE_SOURCE 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 2e-9} {vdd})",
+                      "renable ENABLE_SOURCE EN_PIN 1k", "rhold_high LOGIC HOLD_PIN 1k",
+                      "ipd VCM PDA dc 0", ".save v(VCM)"])
+    control = "\n".join(["tran 1n 3u 0 1n", "wrdata model_enable.txt v(VCM)"])
+    simulate(folder, "model_enable", model_deck("model bench, enable of the model from power-down", header, parameters, body, control,
+                                                "ndut IN VCM OUT IREF EN_PIN HOLD_PIN DRIVE VDD 0 channel"), ["model_enable.txt"])
+    return read_columns(folder / "model_enable.txt", ["vcm"])
+
+
+def vcm_settle(enable):
+    final = float(np.mean(enable["vcm"][enable["scale"] >= enable["scale"][-1] - 0.5e-6]))
+    return extract.settle_time(enable["scale"], enable["vcm"], ENABLE_AT, final)
+
+
 def model_thd(folder, header, parameters):
     period = 1 / THD_FREQUENCY
     stop = (THD_SETTLE + THD_PERIODS) * period
@@ -275,22 +287,31 @@ def model_thd(folder, header, parameters):
 def main():
     try:
         header, netlist, folder, vdd = environment()
+        ut = extract.thermal_voltage(temperature(header))
         dc = dc_sweep(folder, header, netlist)
         clip = clip_sweep(folder, header, netlist, vdd)
         runs = ac_runs(folder, header, netlist)
         enable = enable_run(folder, header, netlist, vdd)
-        parameters, poles = parameters_from_blocks(dc, clip, runs, enable, vdd)
+        parameters = parameters_from_blocks(dc, clip, runs, enable, vdd, ut)
 
         model = model_tz(folder, header, parameters)
-        transistors, modelled = [], []
+        transistors, modelled, peaking_errors = [], [], []
         for level in LEVELS:
             label = level.replace(".", "p")
-            reference = analysis.bandwidth(runs[level]["tz"]["scale"], runs[level]["tz"]["out"])
+            frequency, response = runs[level]["tz"]["scale"], runs[level]["tz"]["out"]
+            reference = analysis.bandwidth(frequency, response)
             value = analysis.bandwidth(model[level]["scale"], model[level]["out"])
             transistors.append(reference)
             modelled.append(value)
             emit(f"bw_transistors_{label}_mhz", reference / 1e6)
             emit(f"bw_model_{label}_mhz", value / 1e6)
+            peaking = analysis.peaking_db(frequency, response)
+            modelled_peaking = analysis.peaking_db(model[level]["scale"], model[level]["out"])
+            peaking_errors.append(abs(modelled_peaking - peaking))
+            emit(f"peaking_transistors_{label}_db", peaking)
+            emit(f"peaking_model_{label}_db", modelled_peaking)
+            emit(f"peaking_error_{label}_db", peaking_errors[-1])
+        emit("peaking_error_db", max(peaking_errors))
 
         # the model's own figures of tz_dc and tz_ac
         emit("model_slope_error_pct", model_dc(folder, header, parameters))
@@ -306,12 +327,23 @@ def main():
         emit("thd_pct", thd)
         emit("thd_swing_v", swing)
 
+        # VCM within 1% of its rise after EN, HOLD high
+        settle = vcm_settle(enable)
+        modelled_settle = vcm_settle(model_enable(folder, header, parameters, vdd))
+        emit("vcm_settle_transistors_us", settle * 1e6)
+        emit("vcm_settle_model_us", modelled_settle * 1e6)
+        emit("vcm_settle_error_us", (modelled_settle - settle) * 1e6)
+
         for name, value in parameters.items():
             emit(f"param_{name}", value)
-        for level, beta_pole, alpha_pole in zip(LEVELS, poles["beta_pole"], poles["alpha_pole"]):
+        for level in LEVELS:
+            amps = float(level.rstrip("u")) * 1e-6
+            i4, i3 = extract.class_ab_split(amps, parameters["i_ab"])
+            gm6 = np.sqrt(parameters["k_mirror"] * i4)
             label = level.replace(".", "p")
-            emit(f"beta_f0_{label}_mhz", beta_pole / 1e6)
-            emit(f"alpha_f0_{label}_mhz", alpha_pole / 1e6)
+            emit(f"mirror_f0_{label}_mhz", gm6 / np.sqrt(parameters["c_smo"] * parameters["c_gate6"]) / (2e6 * np.pi))
+            emit(f"i3_{label}_ua", float(i3) * 1e6)
+            emit(f"i4_{label}_ua", float(i4) * 1e6)
     except MeasureError as error:
         sys.exit(f"model: {error}")
 

@@ -45,57 +45,140 @@ def fit_lowpass(frequency, response, f_max):
     return float(found.x[0]), float(found.x[1])
 
 
-def response(frequency, gain, f_pole, tz, f0, q):
-    """Response g (1 + s tz) / ((1 + s / wp) (1 + s / (q w0) + s^2 / w0^2)) of the model's beta and alpha."""
-    s = 2j * np.pi * np.asarray(frequency, float)
-    w0 = 2 * np.pi * f0
-    return gain * (1 + s * tz) / ((1 + s / (2 * np.pi * f_pole)) * (1 + s / (q * w0) + (s / w0) ** 2))
+BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
+
+# drawn values of the current buffer and the follower (spice/cbuf.spice, spice/vbuf.spice)
+C_SMO = 4.8e-12
+R_SOURCE = 21e3
+SLOPE_FACTOR = 1.3
+I_FOLLOWER = 2.5e-6
 
 
-def fit_response(frequency, measured, f_max):
-    """Gain, pole, zero time constant, f0 and q of the model's beta or alpha fitted up to f_max.
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_CHARGE * (celsius + 273.15)
 
-    The gain is the response at the lowest frequency. The shape is fitted from f_max / 200 up, where
-    the poles lie, so that the flat part below does not outweigh them. The zero's time constant
-    may take either sign. The fit starts from a grid of pole, zero, f0 and q, and the best end
-    point is kept.
+
+def class_ab_split(current, i_ab):
+    """Currents of M4 and M3 for a current into Y, with I4 - I3 = I(Y) and I3 I4 = i_ab^2."""
+    current = np.asarray(current, float)
+    i4 = 0.5 * current + np.sqrt(0.25 * current ** 2 + i_ab ** 2)
+    return i4, i4 - current
+
+
+def beta_response(frequency, current, i_ab, k_mirror, c_gate6, c_copy, ut, c_smo=C_SMO, r_source=R_SOURCE, n=SLOPE_FACTOR):
+    """Copy from Y into X of the model's current buffer, unity at DC, at a current into Y.
+
+    The M4 share passes the M6, M8 loop, whose poles are gm6 / c_smo and gm6 / c_gate6 with
+    gm6 = sqrt(k_mirror I4) in strong inversion. The M3 share passes the MN3 diode, degenerated
+    by r_source, with gm3 = I3 / (n Ut) in weak inversion.
     """
-    frequency, measured = _window(frequency, measured, f_max)
-    gain = measured[0]
-    if gain.real <= 0:
-        raise MeasureError("the response is not positive at the lowest frequency")
-    gain = abs(gain)
-    band = frequency >= f_max / 200
-    if band.sum() < 5:
-        raise MeasureError(f"fewer than five points from {f_max / 200:g} to {f_max:g} Hz")
-    frequency, measured = frequency[band], measured[band]
+    s = 2j * np.pi * np.asarray(frequency, float)
+    i4, i3 = class_ab_split(current, i_ab)
+    gm6 = np.sqrt(k_mirror * i4)
+    mirror = 1 / (1 + s * c_smo / gm6 + s ** 2 * c_smo * c_gate6 / gm6 ** 2)
+    gm3 = i3 / (n * ut)
+    copy = 1 / (1 + s * c_copy * (1 + gm3 * r_source) / gm3)
+    return (i4 * mirror + i3 * copy) / (i4 + i3)
 
-    def residual(point):
-        return _log_residual(measured, response(frequency, gain, *point))
 
-    low, high = f_max / 200, 1e3 * f_max
+def y_conductance(current, i_ab, n_y, ut):
+    """Conductance into Y of the common-gate device and the pull-down, (I3 + I4) / (n_y Ut)."""
+    i4, i3 = class_ab_split(current, i_ab)
+    return (i3 + i4) / (n_y * ut)
+
+
+def follower_response(frequency, g_follower, c_follower, c_zero, c_output, c_load):
+    """Follower from X to Z: a zero at g / c_zero, a pole at g / c_follower and the output pair."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    g = g_follower
+    return (1 + s * c_zero / g) / ((1 + s * c_follower / g) * (1 + s * c_output / g + s ** 2 * c_output * c_load / g ** 2))
+
+
+def _fit_positive(residual, starts, low, high, name):
+    """Least squares over the logarithms of positive parameters, from every start; the best end point."""
+    low, high = np.log(low), np.log(high)
     best = None
-    for pole_start in (f_max / 10, f_max / 3):
-        for zero_share in (0.0, 0.5, 0.9):
-            for f0_start in (f_max / 2, 2 * f_max):
-                for q_start in (0.3, 0.7, 1.5):
-                    start = [pole_start, zero_share / pole_start, f0_start, q_start]
-                    found = least_squares(residual, start, x_scale=[f_max, 1 / f_max, f_max, 1.0],
-                                          bounds=([low, -10 / low, low, 0.05], [high, 10 / low, high, 20.0]))
-                    if found.success and (best is None or found.cost < best.cost):
-                        best = found
+    for start in starts:
+        found = least_squares(residual, np.clip(np.log(start), low, high), bounds=(low, high))
+        if found.success and (best is None or found.cost < best.cost):
+            best = found
     if best is None:
-        raise MeasureError("response fit failed")
-    return (float(gain),) + tuple(float(value) for value in best.x)
+        raise MeasureError(f"{name} fit failed")
+    return np.exp(best.x)
 
 
-def moving_value(levels, values):
-    """c0, k1 and k2 of c = c0 + k1 x + k2 x^2 through values found at three or more levels."""
-    levels, values = _checked(np.asarray(levels, float), np.asarray(values, float))
-    if len(levels) < 3 or len(set(levels)) != len(levels):
-        raise MeasureError("a moving value needs three distinct levels")
-    k2, k1, offset = np.polyfit(levels, values, 2)
-    return float(offset), float(k1), float(k2)
+def _levels(levels, responses):
+    levels = np.asarray(levels, float)
+    if len(levels) < 3 or len(set(levels)) != len(levels) or len(responses) != len(levels):
+        raise MeasureError("the fit needs a response at each of three or more distinct levels")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("non-finite levels")
+    return levels
+
+
+def fit_beta(frequency, levels, responses, f_max, ut):
+    """i_ab, k_mirror, c_gate6 and c_copy of beta_response fitted to every level at once up to f_max.
+
+    Each response is normalised to its value at the lowest frequency.
+    """
+    levels = _levels(levels, responses)
+    windows = [_window(frequency, response, f_max) for response in responses]
+    windows = [(f[f >= f_max / 200], r[f >= f_max / 200] / r[0]) for f, r in windows]
+
+    def residual(logs):
+        point = np.exp(logs)
+        return np.concatenate([_log_residual(r, beta_response(f, level, *point, ut)) for level, (f, r) in zip(levels, windows)])
+
+    starts = [(9e-6, k, c, 1e-13) for k in (3e-4, 1e-3) for c in (1e-12, 4e-12)]
+    found = _fit_positive(residual, starts, [1e-6, 1e-6, 1e-14, 1e-15], [100e-6, 1.0, 1e-10, 1e-10], "beta")
+    return tuple(float(value) for value in found)
+
+
+def fit_y_over_levels(frequency, levels, impedances, f_max, i_ab, ut):
+    """n_y, a_y, f_y, f_cg and c_y of the Y terminal fitted to every level at once up to f_max.
+
+    r_cg is the inverse of y_conductance at each level and r_y = r_cg / a_y, the loop's gain.
+    """
+    levels = _levels(levels, impedances)
+    windows = [_window(frequency, impedance, f_max) for impedance in impedances]
+    for _, impedance in windows:
+        if impedance[0].real <= 0:
+            raise MeasureError("the Y impedance is not a positive resistance")
+
+    def model(point, level, f):
+        n_y, a_y, f_y, f_cg, c_y = point
+        r_cg = 1 / y_conductance(level, i_ab, n_y, ut)
+        return y_terminal(f, r_cg / a_y, f_y, r_cg, f_cg, c_y)
+
+    def residual(logs):
+        point = np.exp(logs)
+        return np.concatenate([_log_residual(z, model(point, level, f)) for level, (f, z) in zip(levels, windows)])
+
+    starts = [(n_y, 100.0, 1e4, f_max, 1.5e-12) for n_y in (1.0, 3.0)]
+    found = _fit_positive(residual, starts, [0.3, 1.0, 1e2, 1e5, 1e-15], [30.0, 1e5, 1e8, 1e10, 1e-10], "Y terminal")
+    return tuple(float(value) for value in found)
+
+
+def fit_follower(frequency, responses, f_max, g_follower):
+    """c_follower, c_zero, c_output and c_load of follower_response fitted to every level at once.
+
+    The fit runs from f_max / 200 to f_max, and each response is normalised to its lowest frequency.
+    """
+    if len(responses) < 1:
+        raise MeasureError("no follower response")
+    windows = [_window(frequency, response, f_max) for response in responses]
+    windows = [(f[f >= f_max / 200], r[f >= f_max / 200] / r[0]) for f, r in windows]
+    if min(len(f) for f, _ in windows) < 5:
+        raise MeasureError(f"fewer than five points from {f_max / 200:g} to {f_max:g} Hz")
+    unit = g_follower / (2 * np.pi * f_max)
+
+    def residual(logs):
+        point = np.exp(logs)
+        return np.concatenate([_log_residual(r, follower_response(f, g_follower, *point)) for f, r in windows])
+
+    starts = [(c, z, unit, unit) for c in (3 * unit, 10 * unit) for z in (0.1 * unit, unit)]
+    found = _fit_positive(residual, starts, [unit / 1e3] * 4, [unit * 1e3] * 4, "follower")
+    return tuple(float(value) for value in found)
 
 
 def y_terminal(frequency, r_y, f_y, r_cg, f_cg, c_y):
@@ -151,15 +234,21 @@ def curvature(x, y, low, high):
     return float(c1), float(c2 / c1), float(c3 / c1)
 
 
-def moving_pole(levels, poles):
-    """f0, k1 and k2 of ln(f) = ln(f0) + k1 x + k2 x^2 through a pole found at three or more levels."""
-    levels, poles = _checked(np.asarray(levels, float), np.asarray(poles, float))
-    if len(levels) < 3 or len(set(levels)) != len(levels):
-        raise MeasureError("a moving pole needs three distinct levels")
-    if np.any(poles <= 0):
-        raise MeasureError("a pole frequency is not positive")
-    k2, k1, offset = np.polyfit(levels, np.log(poles), 2)
-    return float(np.exp(offset)), float(k1), float(k2)
+def settle_time(time, value, start, final, tolerance=0.01):
+    """Time from start to the last time that value lies outside tolerance of its rise to final."""
+    time, value = _checked(np.asarray(time, float), np.asarray(value, float))
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    after = time >= start
+    rise = final - float(value[after][0]) if after.any() else 0.0
+    if not abs(rise) > 0:
+        raise MeasureError("no rise after the start")
+    outside = np.nonzero(after & (np.abs(value - final) > tolerance * abs(rise)))[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == len(time) - 1:
+        raise MeasureError("the value does not settle inside the run")
+    return float(time[outside[-1] + 1] - start)
 
 
 def worst_error_pct(model, reference):
