@@ -222,6 +222,11 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd, ut):
     vcm_slew, tau_vcm, delay = extract.enable_response(enable["scale"], enable["vcm"], ENABLE_AT, final)
     tau_bias = extract.bias_lag(delay, final, vcm_slew, tau_vcm)
 
+    # the time constant then gives the measured settling within 1 %, which the overshoot of the
+    # transistors' start-up would otherwise lengthen
+    tau_vcm = extract.settling_lag(vcm_settle(enable), final, vcm_slew, tau_bias)
+    tau_bias = extract.bias_lag(delay, final, vcm_slew, tau_vcm)
+
     parameters = {"r_g": r_g, "i_ab": i_ab, "n": extract.SLOPE_FACTOR,
                   "n_y": n_y, "a_y": a_y, "f_y": f_y, "f_cg": f_cg, "c_y": c_y, "f_reference": f_reference,
                   "beta": beta, "beta_2": beta_2, "beta_3": beta_3, "k_mirror": k_mirror, "c_smo": extract.C_SMO,

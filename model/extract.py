@@ -1,5 +1,7 @@
 """Fits that turn block simulations of the channel into parameters of the Verilog-A model."""
 
+import math
+
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -318,6 +320,22 @@ def enable_response(time, vcm, enable_at, final, tolerance=0.01):
     return float(slew), float(tau), float(start - enable_at)
 
 
+def _enable_trace(tau_bias, tau_vcm, slew, target, done, limit, step):
+    """Time at which done(vcm) first holds for the model's mid-rail after enable, or inf past limit.
+
+    The bias level is the exact first-order lag, because tau_bias can be shorter than the step.
+    """
+    vcm, t = 0.0, 0.0
+    width = slew * tau_vcm
+    while not done(vcm):
+        t += step
+        level = 1 - math.exp(-t / tau_bias)
+        vcm += step * width / tau_vcm * math.tanh((target * level - vcm) / width)
+        if t > limit:
+            return math.inf
+    return t
+
+
 def bias_lag(delay, target, slew, tau_vcm, step=1e-10):
     """Time constant of the model's bias lag that gives the mid-rail its measured delay to 10 %.
 
@@ -329,23 +347,41 @@ def bias_lag(delay, target, slew, tau_vcm, step=1e-10):
         raise MeasureError(f"delay {delay!r} is not positive")
 
     def delay_of(tau_bias):
-        level, vcm, t = 0.0, 0.0, 0.0
-        width = slew * tau_vcm
-        while vcm < 0.1 * target:
-            level += step * (1 - level) / tau_bias
-            vcm += step * width / tau_vcm * np.tanh((target * min(level, 1) - vcm) / width)
-            t += step
-            if t > 100 * delay:
-                return np.inf
-        return t
+        return _enable_trace(tau_bias, tau_vcm, slew, target, lambda vcm: vcm >= 0.1 * target, 100 * delay, step)
 
     low, high = delay * 1e-3, delay * 10
     if delay_of(low) > delay:
         return low
     for _ in range(40):
-        middle = np.sqrt(low * high)
+        middle = math.sqrt(low * high)
         if delay_of(middle) > delay:
             high = middle
         else:
             low = middle
-    return float(np.sqrt(low * high))
+    return float(math.sqrt(low * high))
+
+
+def settling_lag(settle, target, slew, tau_bias, tolerance=0.01, step=1e-10):
+    """Time constant of the model's mid-rail that gives it the measured settling within tolerance.
+
+    The same two equations as bias_lag are integrated from enable until the mid-rail comes within
+    tolerance of target, and the time constant is found by bisection. A slew too slow for the
+    settling time fails.
+    """
+    if not settle > 0 or not target > 0 or not slew > 0:
+        raise MeasureError("settling time, target and slew must be positive")
+
+    def settle_of(tau_vcm):
+        return _enable_trace(tau_bias, tau_vcm, slew, target, lambda vcm: abs(target - vcm) <= tolerance * target,
+                             10 * settle, step)
+
+    low, high = settle * 1e-3, settle
+    if settle_of(low) > settle:
+        raise MeasureError(f"the mid-rail cannot settle in {settle:g} s at a slew of {slew:g} V/s")
+    for _ in range(30):
+        middle = math.sqrt(low * high)
+        if settle_of(middle) > settle:
+            high = middle
+        else:
+            low = middle
+    return float(math.sqrt(low * high))
