@@ -42,46 +42,99 @@ def test_y_terminal_fit_rejects_a_falling_impedance():
         extract.fit_y_terminal(FREQUENCY, 1 / extract.y_terminal(FREQUENCY, 18.0, 12e3, 2.7e3, 15e6, 1.5e-12), 20e6)
 
 
-def test_response_fit_recovers_pole_zero_and_pair():
-    measured = extract.response(FREQUENCY, 0.99, 3e6, 1 / (2 * np.pi * 6e6), 20e6, 0.8)
-    gain, f_pole, tz, f0, q = extract.fit_response(FREQUENCY, measured, 40e6)
-    assert gain == pytest.approx(0.99, rel=1e-6)
-    fitted = extract.response(FREQUENCY, gain, f_pole, tz, f0, q)
-    band = FREQUENCY <= 40e6
-    assert np.max(np.abs(fitted[band] / measured[band] - 1)) < 1e-3
-    assert f_pole == pytest.approx(3e6, rel=1e-2)
+# class-AB split and fits over every level
+
+LEVELS = [0.5e-6, 12.5e-6, 25e-6]
+UT = extract.thermal_voltage(27.0)
 
 
-def test_response_fit_tells_a_slow_pole_from_a_fast_one():
-    slow = extract.fit_response(FREQUENCY, extract.response(FREQUENCY, 1.0, 2e6, 0.0, 30e6, 0.7), 40e6)
-    fast = extract.fit_response(FREQUENCY, extract.response(FREQUENCY, 1.0, 4e6, 0.0, 30e6, 0.7), 40e6)
-    assert slow[1] == pytest.approx(2e6, rel=1e-2)
-    assert fast[1] == pytest.approx(4e6, rel=1e-2)
+def test_thermal_voltage_at_room_temperature():
+    assert UT == pytest.approx(25.85e-3, rel=1e-3)
 
 
-def test_response_fit_rejects_garbled_and_short_input():
-    measured = extract.response(FREQUENCY, 1.0, 3e6, 0.0, 20e6, 0.8)
+def test_class_ab_split_keeps_difference_and_product():
+    i4, i3 = extract.class_ab_split(np.array([-5e-6, 0.0, 25e-6]), 9e-6)
+    assert np.allclose(i4 - i3, [-5e-6, 0.0, 25e-6], rtol=0, atol=1e-15)
+    assert np.allclose(i4 * i3, 81e-12, rtol=1e-9)
+    assert i4[1] == pytest.approx(9e-6)
+    assert np.all(i3 > 0)
+
+
+def test_beta_fit_recovers_the_circuit_quantities():
+    known = (10e-6, 5e-4, 2.2e-12, 3e-13)
+    responses = [extract.beta_response(FREQUENCY, level, *known, UT) for level in LEVELS]
+    found = extract.fit_beta(FREQUENCY, LEVELS, responses, 10e6, UT)
+    for value, expected in zip(found, known):
+        assert value == pytest.approx(expected, rel=0.02)
+
+
+def test_beta_response_at_the_mirror_resonance_when_dark():
+    i_ab, k_mirror, c_gate6 = 9e-6, 5e-4, 1.2e-12
+    f0 = np.sqrt(k_mirror * i_ab) / np.sqrt(extract.C_SMO * c_gate6) / (2 * np.pi)
+    q = np.sqrt(c_gate6 / extract.C_SMO)
+    value = extract.beta_response([f0], 0.0, i_ab, k_mirror, c_gate6, 1e-20, UT)[0]
+    assert value == pytest.approx((1 - 1j * q) / 2, rel=1e-6)
+
+
+def test_beta_response_is_unity_at_dc_and_faster_with_the_level():
+    low, high = (extract.beta_response([1.0, 4e6], level, 10e-6, 5e-4, 2.2e-12, 3e-13, UT) for level in (0.5e-6, 25e-6))
+    assert abs(low[0]) == pytest.approx(1.0, abs=1e-9)
+    assert abs(high[1]) > abs(low[1])
+
+
+def test_beta_fit_rejects_garbled_and_missing_levels():
+    responses = [extract.beta_response(FREQUENCY, level, 10e-6, 5e-4, 2.2e-12, 3e-13, UT) for level in LEVELS]
     with pytest.raises(MeasureError):
-        extract.fit_response(FREQUENCY, -measured, 40e6)
-    garbled = measured.copy()
-    garbled[50] = np.nan
+        extract.fit_beta(FREQUENCY, LEVELS[:2], responses[:2], 10e6, UT)
     with pytest.raises(MeasureError):
-        extract.fit_response(FREQUENCY, garbled, 40e6)
+        extract.fit_beta(FREQUENCY, [1e-6, 1e-6, 2e-6], responses, 10e6, UT)
+    garbled = [response.copy() for response in responses]
+    garbled[1][20] = np.nan
     with pytest.raises(MeasureError):
-        extract.fit_response(FREQUENCY[:4], measured[:4], 40e6)
+        extract.fit_beta(FREQUENCY, LEVELS, garbled, 10e6, UT)
 
 
-def test_moving_value_passes_through_three_levels():
-    levels = [0.5e-6, 12.5e-6, 25e-6]
-    values = [2e-8, -1e-9, 5e-9]
-    c0, k1, k2 = extract.moving_value(levels, values)
-    for level, value in zip(levels, values):
-        assert c0 + k1 * level + k2 * level ** 2 == pytest.approx(value, abs=1e-15)
+def test_y_fit_over_levels_recovers_the_loop_and_the_conductance():
+    i_ab, known = 10e-6, (2.4, 120.0, 11e3, 17e6, 1.7e-12)
+
+    def impedance(level):
+        r_cg = 1 / extract.y_conductance(level, i_ab, known[0], UT)
+        return extract.y_terminal(FREQUENCY, r_cg / known[1], known[2], r_cg, known[3], known[4])
+
+    found = extract.fit_y_over_levels(FREQUENCY, LEVELS, [impedance(level) for level in LEVELS], 20e6, i_ab, UT)
+    for value, expected in zip(found, known):
+        assert value == pytest.approx(expected, rel=0.02)
     with pytest.raises(MeasureError):
-        extract.moving_value([1.0, 1.0, 2.0], values)
+        extract.fit_y_over_levels(FREQUENCY, LEVELS, [-impedance(level) for level in LEVELS], 20e6, i_ab, UT)
 
 
-# curvature and moving poles
+def test_y_conductance_rises_with_the_level():
+    low, high = extract.y_conductance(np.array([0.0, 25e-6]), 10e-6, 2.0, UT)
+    assert low == pytest.approx(20e-6 / (2.0 * UT))
+    assert high > low
+
+
+def test_follower_fit_recovers_its_capacitances():
+    g = extract.I_FOLLOWER / (extract.SLOPE_FACTOR * UT)
+    known = (2.4e-12, 4e-13, 6e-13, 5e-13)
+    response = extract.follower_response(FREQUENCY, g, *known)
+    found = extract.fit_follower(FREQUENCY, [response, response], 20e6, g)
+    for value, expected in zip(found, known):
+        assert value == pytest.approx(expected, rel=0.02)
+
+
+def test_follower_fit_rejects_an_inverted_or_garbled_response():
+    g = extract.I_FOLLOWER / (extract.SLOPE_FACTOR * UT)
+    response = extract.follower_response(FREQUENCY, g, 2.4e-12, 4e-13, 6e-13, 5e-13)
+    garbled = response.copy()
+    garbled[30] = np.inf
+    with pytest.raises(MeasureError):
+        extract.fit_follower(FREQUENCY, [garbled], 20e6, g)
+    with pytest.raises(MeasureError):
+        extract.fit_follower(FREQUENCY, [], 20e6, g)
+
+
+# curvature
 
 def test_curvature_recovers_gain_and_both_terms():
     current = np.linspace(0, 30e-6, 121)
@@ -95,21 +148,6 @@ def test_curvature_recovers_gain_and_both_terms():
 def test_curvature_needs_points_in_the_window():
     with pytest.raises(MeasureError):
         extract.curvature(np.linspace(0, 1e-6, 5), np.linspace(0, 1, 5), 0.5e-6, 25e-6)
-
-
-def test_moving_pole_passes_through_three_levels():
-    levels = [0.5e-6, 12.5e-6, 25e-6]
-    poles = [5e6, 6e6, 10e6]
-    f0, k1, k2 = extract.moving_pole(levels, poles)
-    for level, pole in zip(levels, poles):
-        assert f0 * np.exp(k1 * level + k2 * level ** 2) == pytest.approx(pole, rel=1e-9)
-
-
-def test_moving_pole_rejects_repeated_levels_and_negative_poles():
-    with pytest.raises(MeasureError):
-        extract.moving_pole([1e-6, 1e-6, 2e-6], [1e6, 2e6, 3e6])
-    with pytest.raises(MeasureError):
-        extract.moving_pole([1e-6, 2e-6, 3e-6], [1e6, -2e6, 3e6])
 
 
 # worst error
@@ -174,6 +212,44 @@ def test_enable_response_rejects_a_falling_or_unsettled_record():
         extract.enable_response(time, 0.9 - 0.5 * time / 1e-6, 0.0, 0.4)
     with pytest.raises(MeasureError):
         extract.enable_response(time, 0.9 * time / 1e-6, 0.0, 1.0)
+
+
+def test_settle_time_of_a_known_exponential():
+    time = np.linspace(0, 3e-6, 3001)
+    value = np.where(time > 0.1e-6, 0.9 * (1 - np.exp(-np.clip(time - 0.1e-6, 0, None) / 100e-9)), 0)
+    assert extract.settle_time(time, value, 0.1e-6, 0.9) == pytest.approx(100e-9 * np.log(100), rel=0.01)
+    with pytest.raises(MeasureError):
+        extract.settle_time(time, 0.8 * time / 3e-6, 0.1e-6, 0.9)
+
+
+def test_settling_lag_recovers_the_time_constant_of_its_own_equations():
+    target, slew, tau_bias, tau_vcm = 0.9, 1e8, 3e-11, 120e-9
+    settle = extract._enable_trace(tau_bias, tau_vcm, slew, target, lambda vcm: abs(target - vcm) <= 0.01 * target, 1e-5, 1e-10)
+    assert extract.settling_lag(settle, target, slew, tau_bias) == pytest.approx(tau_vcm, rel=0.01)
+    with pytest.raises(MeasureError):
+        extract.settling_lag(5e-9, target, slew, tau_bias)
+
+
+def test_bias_lag_recovers_a_lag_shorter_and_longer_than_the_step():
+    for tau_bias in (5e-11, 50e-9):
+        delay = extract._enable_trace(tau_bias, 120e-9, 1e8, 0.9, lambda vcm: vcm >= 0.09, 1e-5, 1e-10)
+        found = extract._enable_trace(extract.bias_lag(delay, 0.9, 1e8, 120e-9), 120e-9, 1e8, 0.9, lambda vcm: vcm >= 0.09, 1e-5, 1e-10)
+        assert found == pytest.approx(delay, rel=0.01)
+
+
+# temperature of the run
+
+def test_temperature_from_the_header(tmp_path):
+    from model import bench
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.option seed=1\n.temp 85\n.param vdd=1.62\n")
+    assert bench.temperature(header) == 85.0
+    header.write_text("* ss_hot\n.param vdd=1.62\n")
+    with pytest.raises(MeasureError):
+        bench.temperature(header)
+    header.write_text(".temp hot\n")
+    with pytest.raises(MeasureError):
+        bench.temperature(header)
 
 
 # defaults written from a run
