@@ -195,7 +195,7 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd, ut):
     f_reference = extract.fit_lowpass(frequency, reference, POLE_FIT_MAX)[1]
     following = 1 / (1 + 1j * frequency / f_reference)
     impedances = [(runs[level]["tz"]["y"] - following * runs[level]["tz"]["vcm"]) / runs[level]["tz"]["y_current"] for level in LEVELS]
-    n_y, a_y, f_y, f_cg, c_y = extract.fit_y_over_levels(frequency, currents, impedances, POLE_FIT_MAX * 2, i_ab, ut)
+    n_y, a_y, f_y, c_cg, c_y = extract.fit_y_over_levels(frequency, currents, impedances, POLE_FIT_MAX * 2, i_ab, ut)
 
     # mid-rail driver: what the injected current and the channel's returns leave to it
     cathode = driven["y"] + PD_SERIES * driven["y_current"] - driven["vcm"]
@@ -228,7 +228,7 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd, ut):
     tau_bias = extract.bias_lag(delay, final, vcm_slew, tau_vcm)
 
     parameters = {"r_g": r_g, "i_ab": i_ab, "n": extract.SLOPE_FACTOR,
-                  "n_y": n_y, "a_y": a_y, "f_y": f_y, "f_cg": f_cg, "c_y": c_y, "f_reference": f_reference,
+                  "n_y": n_y, "a_y": a_y, "f_y": f_y, "c_cg": c_cg, "c_y": c_y, "f_reference": f_reference,
                   "beta": beta, "beta_2": beta_2, "beta_3": beta_3, "k_mirror": k_mirror, "c_smo": extract.C_SMO,
                   "c_gate6": c_gate6, "c_copy": c_copy, "r_source": extract.R_SOURCE, "r_x": r_x, "c_x": c_x,
                   "alpha": alpha, "alpha_2": alpha_2, "alpha_3": alpha_3, "i_follower": extract.I_FOLLOWER,

@@ -136,28 +136,32 @@ def fit_beta(frequency, levels, responses, f_max, ut):
     return tuple(float(value) for value in found)
 
 
-def fit_y_over_levels(frequency, levels, impedances, f_max, i_ab, ut):
-    """n_y, a_y, f_y, f_cg and c_y of the Y terminal fitted to every level at once up to f_max.
+def y_terminal_at(frequency, current, i_ab, n_y, a_y, f_y, c_cg, c_y, ut, n=SLOPE_FACTOR):
+    """Impedance of the model's Y terminal at a current into Y.
 
-    r_cg is the inverse of y_conductance at each level and r_y = r_cg / a_y, the loop's gain.
+    r_cg is the inverse of y_conductance, r_y = r_cg / a_y below the loop's crossover f_y, and the
+    current of M3 falls off above gm3 / c_cg with gm3 = I3 / (n Ut).
     """
+    i4, i3 = class_ab_split(current, i_ab)
+    r_cg = 1 / y_conductance(current, i_ab, n_y, ut)
+    f_cg = i3 / (n * ut) / (2 * np.pi * c_cg)
+    return y_terminal(frequency, r_cg / a_y, f_y, r_cg, f_cg, c_y)
+
+
+def fit_y_over_levels(frequency, levels, impedances, f_max, i_ab, ut):
+    """n_y, a_y, f_y, c_cg and c_y of y_terminal_at fitted to every level at once up to f_max."""
     levels = _levels(levels, impedances)
     windows = [_window(frequency, impedance, f_max) for impedance in impedances]
     for _, impedance in windows:
         if impedance[0].real <= 0:
             raise MeasureError("the Y impedance is not a positive resistance")
 
-    def model(point, level, f):
-        n_y, a_y, f_y, f_cg, c_y = point
-        r_cg = 1 / y_conductance(level, i_ab, n_y, ut)
-        return y_terminal(f, r_cg / a_y, f_y, r_cg, f_cg, c_y)
-
     def residual(logs):
         point = np.exp(logs)
-        return np.concatenate([_log_residual(z, model(point, level, f)) for level, (f, z) in zip(levels, windows)])
+        return np.concatenate([_log_residual(z, y_terminal_at(f, level, i_ab, *point, ut)) for level, (f, z) in zip(levels, windows)])
 
-    starts = [(n_y, 100.0, 1e4, f_max, 1.5e-12) for n_y in (1.0, 3.0)]
-    found = _fit_positive(residual, starts, [0.3, 1.0, 1e2, 1e5, 1e-15], [30.0, 1e5, 1e8, 1e10, 1e-10], "Y terminal")
+    starts = [(n_y, 100.0, 1e4, c_cg, 1.5e-12) for n_y, c_cg in ((1.0, 1e-12), (3.0, 3e-12))]
+    found = _fit_positive(residual, starts, [0.3, 1.0, 1e2, 1e-15, 1e-15], [30.0, 1e5, 1e8, 1e-10, 1e-10], "Y terminal")
     return tuple(float(value) for value in found)
 
 

@@ -95,17 +95,21 @@ def test_beta_fit_rejects_garbled_and_missing_levels():
 
 
 def test_y_fit_over_levels_recovers_the_loop_and_the_conductance():
-    i_ab, known = 10e-6, (2.4, 120.0, 11e3, 17e6, 1.7e-12)
-
-    def impedance(level):
-        r_cg = 1 / extract.y_conductance(level, i_ab, known[0], UT)
-        return extract.y_terminal(FREQUENCY, r_cg / known[1], known[2], r_cg, known[3], known[4])
-
-    found = extract.fit_y_over_levels(FREQUENCY, LEVELS, [impedance(level) for level in LEVELS], 20e6, i_ab, UT)
+    i_ab, known = 10e-6, (2.4, 120.0, 11e3, 1.8e-12, 1.7e-12)
+    impedances = [extract.y_terminal_at(FREQUENCY, level, i_ab, *known, UT) for level in LEVELS]
+    found = extract.fit_y_over_levels(FREQUENCY, LEVELS, impedances, 20e6, i_ab, UT)
     for value, expected in zip(found, known):
         assert value == pytest.approx(expected, rel=0.02)
     with pytest.raises(MeasureError):
-        extract.fit_y_over_levels(FREQUENCY, LEVELS, [-impedance(level) for level in LEVELS], 20e6, i_ab, UT)
+        extract.fit_y_over_levels(FREQUENCY, LEVELS, [-impedance for impedance in impedances], 20e6, i_ab, UT)
+
+
+def test_y_terminal_at_matches_the_terminal_of_its_currents():
+    i_ab, n_y, a_y, f_y, c_cg, c_y = 9e-6, 2.0, 100.0, 1e4, 2e-12, 1.5e-12
+    r_cg = 2.0 * UT / 18e-6
+    f_cg = 9e-6 / (extract.SLOPE_FACTOR * UT) / (2 * np.pi * c_cg)
+    expected = extract.y_terminal(FREQUENCY, r_cg / a_y, f_y, r_cg, f_cg, c_y)
+    assert np.allclose(extract.y_terminal_at(FREQUENCY, 0.0, i_ab, n_y, a_y, f_y, c_cg, c_y, UT), expected, rtol=1e-9)
 
 
 def test_y_conductance_rises_with_the_level():
