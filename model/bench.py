@@ -223,9 +223,9 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd, ut):
     tau_bias = extract.bias_lag(delay, final, vcm_slew, tau_vcm)
 
     # the time constant then gives the measured settling within 1 %, which the overshoot of the
-    # transistors' start-up would otherwise lengthen
+    # transistors' start-up would otherwise lengthen; the bias lag is left at the delay's value, because
+    # refitting it to the new time constant trades the settling for the delay at ss_cold
     tau_vcm = extract.settling_lag(vcm_settle(enable), final, vcm_slew, tau_bias)
-    tau_bias = extract.bias_lag(delay, final, vcm_slew, tau_vcm)
 
     parameters = {"r_g": r_g, "i_ab": i_ab, "n": extract.SLOPE_FACTOR,
                   "n_y": n_y, "a_y": a_y, "f_y": f_y, "c_cg": c_cg, "c_y": c_y, "f_reference": f_reference,
@@ -273,8 +273,9 @@ def model_enable(folder, header, parameters, vdd):
 
 
 def vcm_settle(enable):
-    final = float(np.mean(enable["vcm"][enable["scale"] >= enable["scale"][-1] - 0.5e-6]))
-    return extract.settle_time(enable["scale"], enable["vcm"], ENABLE_AT, final)
+    time, vcm = extract.distinct_times(enable["scale"], enable["vcm"])
+    final = float(np.mean(vcm[time >= time[-1] - 0.5e-6]))
+    return extract.settle_time(time, vcm, ENABLE_AT, final)
 
 
 def model_thd(folder, header, parameters):

@@ -240,6 +240,19 @@ def curvature(x, y, low, high):
     return float(c1), float(c2 / c1), float(c3 / c1)
 
 
+def distinct_times(time, value):
+    """Time and value with repeated time stamps dropped; a step back in time fails.
+
+    wrdata prints 11 digits, so the simulator's shortest steps can repeat a time stamp.
+    """
+    time, value = _checked(np.asarray(time, float), np.asarray(value, float))
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError("time steps back")
+    keep = np.concatenate([[True], step > 0])
+    return time[keep], value[keep]
+
+
 def settle_time(time, value, start, final, tolerance=0.01):
     """Time from start to the last time that value lies outside tolerance of its rise to final."""
     time, value = _checked(np.asarray(time, float), np.asarray(value, float))

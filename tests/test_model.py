@@ -226,6 +226,14 @@ def test_settle_time_of_a_known_exponential():
         extract.settle_time(time, 0.8 * time / 3e-6, 0.1e-6, 0.9)
 
 
+def test_distinct_times_drop_repeats_and_reject_a_step_back():
+    time, value = extract.distinct_times([0.0, 1.0, 1.0, 2.0], [5.0, 6.0, 7.0, 8.0])
+    assert list(time) == [0.0, 1.0, 2.0]
+    assert list(value) == [5.0, 6.0, 8.0]
+    with pytest.raises(MeasureError):
+        extract.distinct_times([0.0, 2.0, 1.0], [5.0, 6.0, 7.0])
+
+
 def test_settling_lag_recovers_the_time_constant_of_its_own_equations():
     target, slew, tau_bias, tau_vcm = 0.9, 1e8, 3e-11, 120e-9
     settle = extract._enable_trace(tau_bias, tau_vcm, slew, target, lambda vcm: abs(target - vcm) <= 0.01 * target, 1e-5, 1e-10)
