@@ -173,11 +173,6 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd, ut):
     at = int(np.argmin(np.abs(frequency - 1e6)))
     c_x = max(admittance[at].imag / (2 * np.pi * frequency[at]), 0.0)
 
-    # beta and alpha curvature over the transimpedance range, from the dc sweep
-    beta, beta_2, beta_3 = extract.curvature(current, dc["gain_current"] + x / r_x, FIT_LOW, FIT_HIGH)
-    alpha, alpha_2, alpha_3 = extract.curvature(x, dc["out"] - dc["vcm"], x[window][0], x[window][-1])
-    v_offset = float(np.interp(0.0, x, dc["out"] - dc["vcm"]))
-
     # beta over every level at once, with the X node as modelled
     frequency = typical["tz"]["scale"]
     s = 2j * np.pi * frequency
@@ -185,6 +180,13 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd, ut):
     currents = [float(level.rstrip("u")) * 1e-6 for level in LEVELS]
     copies = [(runs[level]["tz"]["x"] - runs[level]["tz"]["vcm"]) / runs[level]["tz"]["y_current"] / x_model for level in LEVELS]
     i_ab, k_mirror, c_gate6, c_copy = extract.fit_beta(frequency, currents, copies, POLE_FIT_MAX, ut)
+
+    # beta and alpha curvature over the transimpedance range, from the dc sweep, with M7's headroom
+    i4 = extract.class_ab_split(current, i_ab)[0]
+    beta, beta_2, beta_3, v_dsat = extract.curvature_with_headroom(current, dc["gain_current"] + x / r_x, vdd - dc["x"], i4,
+                                                                   FIT_LOW, FIT_HIGH)
+    alpha, alpha_2, alpha_3 = extract.curvature(x, dc["out"] - dc["vcm"], x[window][0], x[window][-1])
+    v_offset = float(np.interp(0.0, x, dc["out"] - dc["vcm"]))
 
     # y terminal and its reference: a first guess against VCM at the typical level, the reference from
     # the run that drives VCM, then the terminal over every level against that reference
@@ -195,7 +197,7 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd, ut):
     f_reference = extract.fit_lowpass(frequency, reference, POLE_FIT_MAX)[1]
     following = 1 / (1 + 1j * frequency / f_reference)
     impedances = [(runs[level]["tz"]["y"] - following * runs[level]["tz"]["vcm"]) / runs[level]["tz"]["y_current"] for level in LEVELS]
-    n_y, a_y, f_y, c_cg, c_y = extract.fit_y_over_levels(frequency, currents, impedances, POLE_FIT_MAX * 2, i_ab, ut)
+    n_y, a_y, c_rgo, c_cg, c_y = extract.fit_y_over_levels(frequency, currents, impedances, POLE_FIT_MAX * 2, i_ab, ut)
 
     # mid-rail driver: what the injected current and the channel's returns leave to it
     cathode = driven["y"] + PD_SERIES * driven["y_current"] - driven["vcm"]
@@ -228,8 +230,9 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd, ut):
     tau_vcm = extract.settling_lag(vcm_settle(enable), final, vcm_slew, tau_bias)
 
     parameters = {"r_g": r_g, "i_ab": i_ab, "n": extract.SLOPE_FACTOR,
-                  "n_y": n_y, "a_y": a_y, "f_y": f_y, "c_cg": c_cg, "c_y": c_y, "f_reference": f_reference,
-                  "beta": beta, "beta_2": beta_2, "beta_3": beta_3, "k_mirror": k_mirror, "c_smo": extract.C_SMO,
+                  "i_pair": extract.I_PAIR, "n_y": n_y, "a_y": a_y, "c_rgo": c_rgo, "c_cg": c_cg, "c_y": c_y,
+                  "f_reference": f_reference,
+                  "beta": beta, "beta_2": beta_2, "beta_3": beta_3, "v_dsat": v_dsat, "k_mirror": k_mirror, "c_smo": extract.C_SMO,
                   "c_gate6": c_gate6, "c_copy": c_copy, "r_source": extract.R_SOURCE, "r_x": r_x, "c_x": c_x,
                   "alpha": alpha, "alpha_2": alpha_2, "alpha_3": alpha_3, "i_follower": extract.I_FOLLOWER,
                   "c_follower": c_follower, "c_zero": c_zero, "c_output": c_output, "c_load": c_load,

@@ -95,7 +95,7 @@ def test_beta_fit_rejects_garbled_and_missing_levels():
 
 
 def test_y_fit_over_levels_recovers_the_loop_and_the_conductance():
-    i_ab, known = 10e-6, (2.4, 120.0, 11e3, 1.8e-12, 1.7e-12)
+    i_ab, known = 10e-6, (2.4, 120.0, 4e-12, 1.8e-12, 1.7e-12)
     impedances = [extract.y_terminal_at(FREQUENCY, level, i_ab, *known, UT) for level in LEVELS]
     found = extract.fit_y_over_levels(FREQUENCY, LEVELS, impedances, 20e6, i_ab, UT)
     for value, expected in zip(found, known):
@@ -105,11 +105,12 @@ def test_y_fit_over_levels_recovers_the_loop_and_the_conductance():
 
 
 def test_y_terminal_at_matches_the_terminal_of_its_currents():
-    i_ab, n_y, a_y, f_y, c_cg, c_y = 9e-6, 2.0, 100.0, 1e4, 2e-12, 1.5e-12
+    i_ab, n_y, a_y, c_rgo, c_cg, c_y = 9e-6, 2.0, 100.0, 4e-12, 2e-12, 1.5e-12
     r_cg = 2.0 * UT / 18e-6
+    f_y = 1.25e-6 / (extract.SLOPE_FACTOR * UT) / (2 * np.pi * a_y * c_rgo)
     f_cg = 9e-6 / (extract.SLOPE_FACTOR * UT) / (2 * np.pi * c_cg)
     expected = extract.y_terminal(FREQUENCY, r_cg / a_y, f_y, r_cg, f_cg, c_y)
-    assert np.allclose(extract.y_terminal_at(FREQUENCY, 0.0, i_ab, n_y, a_y, f_y, c_cg, c_y, UT), expected, rtol=1e-9)
+    assert np.allclose(extract.y_terminal_at(FREQUENCY, 0.0, i_ab, n_y, a_y, c_rgo, c_cg, c_y, UT), expected, rtol=1e-9)
 
 
 def test_y_conductance_rises_with_the_level():
@@ -147,6 +148,25 @@ def test_curvature_recovers_gain_and_both_terms():
     assert gain == pytest.approx(0.99, rel=1e-6)
     assert second == pytest.approx(700, rel=1e-4)
     assert third == pytest.approx(-2.8e7, rel=1e-4)
+
+
+def test_curvature_with_headroom_recovers_the_knee_of_m7():
+    current = np.linspace(0, 30e-6, 241)
+    i4 = extract.class_ab_split(current, 10e-6)[0]
+    headroom = 0.9 - 0.03 * current / 1e-6
+    copied = 0.99 * current * (1 + 700 * current - 2.8e7 * current ** 2) - extract.headroom_loss(i4, headroom, 0.1)
+    gain, second, third, v_dsat = extract.curvature_with_headroom(current, copied, headroom, i4, 0.5e-6, 25e-6)
+    assert v_dsat == pytest.approx(0.1, rel=0.01)
+    assert gain == pytest.approx(0.99, rel=1e-3)
+    assert second == pytest.approx(700, rel=0.02)
+    assert third == pytest.approx(-2.8e7, rel=0.02)
+
+
+def test_headroom_loss_is_none_with_room_and_grows_towards_the_rail():
+    assert extract.headroom_loss(30e-6, 0.9, 0.1) < 1e-12
+    assert extract.headroom_loss(30e-6, 0.1, 0.1) == pytest.approx(30e-6 * (1 - np.tanh(1.0)))
+    with pytest.raises(MeasureError):
+        extract.curvature_with_headroom(np.linspace(0, 1e-6, 5), np.ones(5), np.ones(5), np.ones(5), 0.5e-6, 25e-6)
 
 
 def test_curvature_needs_points_in_the_window():
