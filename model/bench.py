@@ -224,9 +224,8 @@ def parameters_from_blocks(dc, clip, runs, enable, vdd, ut):
     vcm_slew, tau_vcm, delay = extract.enable_response(enable["scale"], enable["vcm"], ENABLE_AT, final)
     tau_bias = extract.bias_lag(delay, final, vcm_slew, tau_vcm)
 
-    # the time constant then gives the measured settling within 1 %, which the overshoot of the
-    # transistors' start-up would otherwise lengthen; the bias lag is left at the delay's value, because
-    # refitting it to the new time constant trades the settling for the delay at ss_cold
+    # the time constant is then set by the settling within 1 %, start-up overshoot included; the bias
+    # lag keeps the delay's value, because refitting it trades the settling for the delay at ss_cold
     tau_vcm = extract.settling_lag(vcm_settle(enable), final, vcm_slew, tau_bias)
 
     parameters = {"r_g": r_g, "i_ab": i_ab, "n": extract.SLOPE_FACTOR,
