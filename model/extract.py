@@ -49,12 +49,14 @@ def fit_lowpass(frequency, response, f_max):
 
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 
-# drawn values of the current buffer and the follower (spice/cbuf.spice, spice/vbuf.spice)
+# the current buffer and the follower as drawn (spice/cbuf.spice, spice/vbuf.spice)
 C_SMO = 4.8e-12
 R_SOURCE = 21e3
-SLOPE_FACTOR = 1.3
 I_PAIR = 1.25e-6
 I_FOLLOWER = 2.5e-6
+
+# slope factor in weak inversion
+SLOPE_FACTOR = 1.3
 
 
 def thermal_voltage(celsius):
@@ -112,6 +114,20 @@ def _fit_positive(residual, starts, low, high, name):
     return np.exp(best.x)
 
 
+def _normalised(frequency, responses, f_max):
+    """Each response up to f_max, from f_max / 200 up, over its value at the lowest frequency."""
+    windows = []
+    for response in responses:
+        f, r = _window(frequency, response, f_max)
+        if r[0].real <= 0:
+            raise MeasureError("the response is not positive at the lowest frequency")
+        band = f >= f_max / 200
+        if band.sum() < 5:
+            raise MeasureError(f"fewer than five points from {f_max / 200:g} to {f_max:g} Hz")
+        windows.append((f[band], r[band] / r[0]))
+    return windows
+
+
 def _levels(levels, responses):
     levels = np.asarray(levels, float)
     if len(levels) < 3 or len(set(levels)) != len(levels) or len(responses) != len(levels):
@@ -127,8 +143,7 @@ def fit_beta(frequency, levels, responses, f_max, ut):
     Each response is normalised to its value at the lowest frequency.
     """
     levels = _levels(levels, responses)
-    windows = [_window(frequency, response, f_max) for response in responses]
-    windows = [(f[f >= f_max / 200], r[f >= f_max / 200] / r[0]) for f, r in windows]
+    windows = _normalised(frequency, responses, f_max)
 
     def residual(logs):
         point = np.exp(logs)
@@ -146,7 +161,7 @@ def y_terminal_at(frequency, current, i_ab, n_y, a_y, c_rgo, c_cg, c_y, ut, n=SL
     it crosses unity at gm1 / c_rgo, gm1 = I_PAIR / (n Ut) of the error pair, and the current of
     M3 falls off above gm3 / c_cg, gm3 = I3 / (n Ut).
     """
-    i4, i3 = class_ab_split(current, i_ab)
+    i3 = class_ab_split(current, i_ab)[1]
     r_cg = 1 / y_conductance(current, i_ab, n_y, ut)
     f_y = I_PAIR / (n * ut) / (2 * np.pi * a_y * c_rgo)
     f_cg = i3 / (n * ut) / (2 * np.pi * c_cg)
@@ -177,10 +192,7 @@ def fit_follower(frequency, responses, f_max, g_follower):
     """
     if len(responses) < 1:
         raise MeasureError("no follower response")
-    windows = [_window(frequency, response, f_max) for response in responses]
-    windows = [(f[f >= f_max / 200], r[f >= f_max / 200] / r[0]) for f, r in windows]
-    if min(len(f) for f, _ in windows) < 5:
-        raise MeasureError(f"fewer than five points from {f_max / 200:g} to {f_max:g} Hz")
+    windows = _normalised(frequency, responses, f_max)
     unit = g_follower / (2 * np.pi * f_max)
 
     def residual(logs):
@@ -204,8 +216,7 @@ def fit_y_terminal(frequency, impedance, f_max):
 
     Below the local loop's crossover f_y the terminal is r_y. Above it the impedance rises like an
     inductor until the common-gate device alone (r_cg) takes over, whose current falls off above
-    f_cg, and c_y shunts it at the top. c_y is held above 0.1 fF so that it can move with the level
-    as a ratio.
+    f_cg, and c_y shunts it at the top.
     """
     frequency, impedance = _window(frequency, impedance, f_max)
     low = abs(impedance[0])

@@ -92,6 +92,8 @@ def test_beta_fit_rejects_garbled_and_missing_levels():
     garbled[1][20] = np.nan
     with pytest.raises(MeasureError):
         extract.fit_beta(FREQUENCY, LEVELS, garbled, 10e6, UT)
+    with pytest.raises(MeasureError):
+        extract.fit_beta(FREQUENCY, LEVELS, [responses[0], -responses[1], responses[2]], 10e6, UT)
 
 
 def test_y_fit_over_levels_recovers_the_loop_and_the_conductance():
@@ -137,6 +139,8 @@ def test_follower_fit_rejects_an_inverted_or_garbled_response():
         extract.fit_follower(FREQUENCY, [garbled], 20e6, g)
     with pytest.raises(MeasureError):
         extract.fit_follower(FREQUENCY, [], 20e6, g)
+    with pytest.raises(MeasureError):
+        extract.fit_follower(FREQUENCY, [-response], 20e6, g)
 
 
 # curvature
