@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # the post scripts that signoff runs find this python first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl model setup test layout picture flow signoff pulse crossings review-r1 review-r4 review-r8 review-p1 hold-sweep wake-samples datasheet model-defaults clean
+.PHONY: all rtl model setup test layout picture flow signoff pulse crossings review-r1 review-r4 review-r8 review-p1 hold-sweep wake-samples crossings-wake datasheet model-defaults clean
 
 all: setup rtl model layout
 
@@ -95,6 +95,12 @@ crossings: all
 	python3 doc/crossings_table.py build/signoff/crossings/spec/values.csv \
 	  build/signoff/crossings-schematic/spec/values.csv > doc/crossings.rst
 
+# the wake at the crossings of the ranges, at 20 and 25 uA, outside CI; misses are kept in the table
+crossings-wake: all
+	$(SIGNOFF) sim benches/crossings.toml wake --corner $(CROSSINGS) --samples 0 --at level=2e-5,2.5e-5 -j 4 \
+	  --out build/signoff/crossings-wake | tee build/signoff/crossings-wake.log
+	python3 doc/crossings_wake_table.py build/signoff/crossings-wake/spec > doc/crossings_wake.rst
+
 # the datasheet's table and curves, from the run folder that make signoff leaves
 RUN := build/signoff/wake/spec
 datasheet: setup
@@ -112,7 +118,7 @@ wake-samples: all
 HOLD_COUNTS := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 hold-sweep: all
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at hold_count=$(HOLD_COUNTS) \
-	  -j 2 --out build/signoff/hold-sweep | tee build/signoff/hold-sweep.log
+	  --at level=2e-5 --samples 0 -j 4 --out build/signoff/hold-sweep | tee build/signoff/hold-sweep.log
 	python3 doc/hold_sweep_table.py build/signoff/hold-sweep/spec/values.csv > doc/hold_sweep.rst
 
 # design review R1: current buffer operating point at the slow corners, on the schematic, whose

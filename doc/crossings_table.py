@@ -63,6 +63,8 @@ def main(extracted_path, schematic_path):
         for corner in CORNERS:
             value = values.get((name, corner))
             lines.append(f"     - {'' if value is None else cell(value, bounds[name])}")
+    lines += ["", "The wake at 20 and 25 µA at the same crossings, from ``make crossings-wake``, which runs on the",
+              "design of its own date (see the datasheet's Known limits):", "", ".. include:: crossings_wake.rst"]
     print("\n".join(lines))
 
 

@@ -12,8 +12,9 @@ def read(path):
     values = defaultdict(dict)
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner, setting = record["where"].split()
-            count = int(float(setting.split("=")[1]))
+            corner, *settings = record["where"].split()
+            named = dict(setting.split("=") for setting in settings)
+            count = int(float(named["hold_count"]))
             values[(record["row"], count)][corner] = float(record["value"])
     if not values:
         sys.exit(f"{path}: no figures")

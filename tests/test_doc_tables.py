@@ -97,3 +97,41 @@ def test_samples_reject_garbled_and_missing_runs(tmp_path):
     (empty / "wake" / "ss_cold_sample_1").mkdir(parents=True)
     with pytest.raises(SystemExit):
         samples_table.read(empty, "wake")
+
+
+import crossings_wake_table  # noqa: E402
+
+
+def crossing_runs(folder, entries):
+    for (corner, level), text in entries.items():
+        run = folder / "wake" / f"{corner}_level_{level}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+
+
+def test_crossings_wake_marks_misses(tmp_path, capsys):
+    figures = "settle_us = {}\nready_error_pct = 0.4\nhold_offset_mv = 12\nvcm_error_mv = 0.3\nvcm_overshoot_mv = 8\n"
+    entries = {(corner, level): figures.format(1.5)
+               for corner in crossings_wake_table.CORNERS for level in ("2e-05", "2.5e-05")}
+    entries[("tt_cold_1v98", "2.5e-05")] = figures.format(2.31)
+    crossing_runs(tmp_path, entries)
+    crossings_wake_table.main(tmp_path)
+    text = capsys.readouterr().out
+    assert text.count("**2.31** (missed)") == 1
+    assert "     - 25\n" in text and "     - 20\n" in text
+
+
+def test_crossings_wake_rejects_a_missing_run(tmp_path):
+    crossing_runs(tmp_path, {("ss_cold_rc_low", "2e-05"): "settle_us = 1.5\n"})
+    with pytest.raises(SystemExit):
+        crossings_wake_table.main(tmp_path)
+
+
+def test_hold_sweep_reads_a_run_with_a_level_set(tmp_path):
+    run = tmp_path / "values.csv"
+    run.write_text("row,where,value,unit,netlist\n"
+                   "wake_time,tt hold_count=8.0 level=2e-05,1.35,us,schematic\n"
+                   "wake_time,tt hold_count=12.0 level=2e-05,1.85,us,schematic\n")
+    values = hold_sweep_table.read(run)
+    assert values[("wake_time", 8)]["tt"] == 1.35
+    assert values[("wake_time", 12)]["tt"] == 1.85
