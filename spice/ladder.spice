@@ -14,7 +14,7 @@ XSWN BOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 
 XMCL TOP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the taps at VSS in power-down
 
 * mid filter
-* with the string's 90 kohm the pole sits near 160 khz. A quarter of the capacitance returns to VDD, so
+* with the string's 90 kohm and xrf's 1 Mohm the pole sits near 160 khz. A quarter of the capacitance returns to VDD, so
 * above the pole MID keeps a quarter of any supply ripple. The lag of X behind VCM then cancels most of
 * the follower's own lead on the supply at 1 MHz, which returning all of it to VSS would leave in OUT.
 XRF_1 TAP F1 VSS sky130_fd_pr__res_high_po_0p35 l=112 $ 125 kohm, eight make 1 Mohm
@@ -28,7 +28,7 @@ XRF_8 F7 MID VSS sky130_fd_pr__res_high_po_0p35 l=112 $ matched to xrf_1
 XCF_1 MID VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.21 pF, small enough to charge from the tap in the 8 hold cycles
 XCF_2 MID VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcf_1
 XCF_3 MID VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcf_1
-XCF_4 MID VDD sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 $ 0.23 pF, larger than the others by the filter resistors' own capacitance to VSS
+XCF_4 MID VDD sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 $ 0.23 pF, a little over a quarter to make up for the filter resistors' own capacitance to VSS
 
 * mid precharge
 * xsh shorts the filter resistors while HOLD is high, so the capacitors charge to the tap itself and no
