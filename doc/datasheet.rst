@@ -55,11 +55,13 @@ holds both rail devices off.
 The mid-rail driver (``vcm``) buffers the ladder's MID tap onto VCM with a class-AB output, so it can
 charge VCM quickly at wake. The bias block (``bias``) takes the 10 µA reference current into cascode
 mirrors and hands 2.5 µA units to every current source. The ladder (``ladder``) is a res_high_po
-string that sets MID at VDD/2, VHIGH at 0.6·VDD and VLOW at 0.46·VDD. MID is low-passed by 10.9 pF
-of MIM (a quarter of it on VDD) with the string's 90 kΩ, a pole near 160 kHz, so VCM carries little of
-any supply ripple above it. While HOLD is high a divider of two 20 kΩ halves, hung from the string's
-own switched ends, precharges the filter in about 0.15 µs. EN low opens the ladder, pulls every bias
-line to its rail, and clamps IN and VCM to VSS.
+string that sets its tap at VDD/2, VHIGH at 0.6·VDD and VLOW at 0.46·VDD. MID, the driver's input, is
+the tap low-passed by a 1 MΩ res_high_po resistor of its own and 0.86 pF of MIM (a quarter of it on
+VDD), a pole near 160 kHz with the string's 90 kΩ, so VCM carries little of any supply ripple above
+it. While HOLD is high a small switch shorts the filter resistor, so the capacitors charge from the
+tap itself in about 0.1 µs and MID lands on the string's own ratio whatever the string's mismatch. No
+precharge current flows in the string. A half-size dummy takes back the switch's charge as HOLD
+falls. EN low opens the ladder, pulls every bias line to its rail, and clamps IN and VCM to VSS.
 
 The wake-up sequencer ``wake_seq`` (SystemVerilog, 13 flip-flops) turns a request into the channel's
 EN, HOLD and DRIVE and raises READY once OUT has settled.

@@ -279,3 +279,36 @@ The kit's p-well to deep n-well diode, added from each isolated p-well to VDD in
 current buffer, stopped the operating point at 25 uA from converging at tt on the extracted core
 (the diodes on gate3 and ns each did so alone). The layout script now writes each junction as a
 capacitor at 0.9 V of reverse bias, the kit diode's own value there (77 fF for M3's p-well on Y).
+
+Precharge divider against the string's ratio
+--------------------------------------------
+
+The precharge divider of two 20 kohm halves matched the string's own ratio only to its own
+mismatch. Over 10 fixed-seed samples at tt the wake bench read vcm_error_mv of 0.79 to 7.36 mV, and
+the filter's 1 us carried it past READY, so sample 7 settled in 2.23 us against 2 us (extracted
+core). The filter now has a 1 Mohm resistor of its own between the string's tap and its capacitors,
+shorted while HOLD is high, so the capacitors charge from the tap itself and the divider is gone.
+
+Filter precharge too slow and switch charge on MID
+--------------------------------------------------
+
+The first cut of the new filter (1.39 pF, a quarter on VDD, a 1 um switch with its body on MID)
+still read 0.74 mV of vcm_error_mv at tt on the schematic. Saving MID, the tap and VCM showed MID
+0.55 mV short of the tap when HOLD fell, because the capacitors charge through the string's own
+90 kohm with 0.13 us against about 1 us of hold, and a 0.9 mV step as the switch opened, from its
+channel charge and its gate's coupling into a body on MID. The mid-rail driver itself had settled to
+within 0.02 mV. The capacitors are now 0.86 pF, the switch's isolated p-well sits on the tap, and a
+half-size dummy on MID turns on as the switch opens. vcm_error_mv then read 0.07 mV at tt, 0.045 mV at
+ss_cold and 0.024 mV at ss_hot, and at most 0.2 mV over 10 samples at tt, ss_cold and ss_hot on the
+extracted core.
+
+Filter resistor's capacitance to VSS
+------------------------------------
+
+With 1 Mohm of filter resistor, ff_cold's supply rejection fell 1.1 dB to 34.1 dB, because the
+resistor's own capacitance to VSS (about 0.14 fF per um) cut MID's share of the supply at 2 MHz from
+0.256 to 0.233. The capacitor on VDD is now 10.6 um square, a little over a quarter of the total,
+which matches the earlier filter's transfer from VDD to MID within about 1 % and 1 degree from 100
+kHz to 2 MHz. The share on VDD alone cannot close the supply rejection at ss_cold: less share helps
+ss_cold and costs ff_cold and ss_hot, and more does the opposite.
+
