@@ -80,7 +80,7 @@ pulse: all
 signoff: all
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  bash -c 'TIMEFORMAT="$$0: %R s wall, %U s user, %S s system"; time $(SIGNOFF) run "$$0"' $$config || status=1; \
 	done; exit $$status
 
 # each block's bench once at the crossings of the ranges, outside CI; misses are kept in the table

@@ -397,24 +397,35 @@ bench at tt. It uses no event or delay function, so every response is continuous
    * - Mid-rail driver
      - Impedance r_vcm·(1 + s/ω_vcm) in parallel with r_vcm_high, whose current falls off above
        f_vcm_high, and c_vcm.
+   * - Class-AB split
+     - I4 − I3 = I(Y) and I3·I4 = i_ab², with I(Y) seen below f_level (10 kHz), so M3 and M4 carry
+       the currents that the class-AB law gives at the input level.
    * - Y terminal
-     - i_Y = (V(IN) − V_ref)·[1/(r_y·(1 + s/ω_y)) + 1/r_cg] / (1 + s/ω_cg) + s·c_y·V(IN), with
-       V_ref = V(VCM)/(1 + s/ω_reference). r_y, r_cg, f_cg and c_y move with the input level.
+     - 1/r_cg = (I3 + I4)/(n_y·U_T), raised a_y times by the local loop, which crosses unity at
+       g_m1/c_rgo with the error pair at i_pair. Their current falls off above g_m3/c_cg, c_y shunts
+       them, and the loop's reference follows VCM up to f_reference.
    * - Current copy
-     - i_X = β·i_Y·(1 + β₂·i_Y + β₃·i_Y²)·(1 + s·t_β) / ((1 + s/ω_β,pole)(1 + s/(q_β·ω_β) + s²/ω_β²)),
-       into X. The poles, the zero and q move with the input level.
+     - The M3 share passes its degenerated copy, a pole at g_m3/((1 + g_m3·r_source)·c_copy) with
+       g_m3 = I3/(n·U_T). The class-AB loop drives the pull-down from that copy with a gain of
+       I4/I3, and the M4 share passes the M6 and M8 loop, a second-order section with
+       ω0 = g_m6/√(c_smo·c_gate6), Q = √(c_gate6/c_smo) and g_m6 = √(k_mirror·I4). The DC copy is
+       β·i·(1 + β₂·i + β₃·i²), and M7 loses its current as VDD − X falls towards v_dsat.
    * - X node
      - r_g to VCM, r_x to VCM, c_x to VSS, and the hold switch r_hold to VCM while HOLD is high.
    * - Follower
-     - Z follows X through α(s) of the same form as β(s), moving with X − VCM, then
-       V_Z = V(VCM) + α·d·(1 + α₂·d + α₃·d²) + v_offset with d the filtered X − VCM, clipped smoothly
-       at z_low above VSS and z_high below VDD.
+     - Each input device at i_follower gives g_m = i_follower/(n·U_T). Z follows X through a zero
+       at g_m/c_zero, a pole at g_m/c_follower and the output pair's second-order section with
+       ω0 = g_m/√(c_output·c_load) and Q = √(c_load/c_output), then
+       V_Z = V(VCM) + α·d·(1 + α₂·d + α₃·d²) + v_offset, clipped smoothly at z_low above VSS and
+       z_high below VDD.
    * - Output
      - r_z to the clipped target while EN and DRIVE are high, otherwise high impedance.
 
-Each coefficient that moves with the level is written as c = c0·exp(k1·x + k2·x²), held within a
-factor of e³ of c0, and each zero's time constant as t0 + k1·x + k2·x², with x the input current or
-X − VCM seen below f_level (10 kHz). The three fitted levels are 0.5, 12.5 and 25 µA.
+Every parameter is a quantity of the circuit: a current, a capacitance, a resistance, a slope
+factor or a ratio. None moves with the level. The level enters only through the class-AB split and
+the operating currents it gives, so the poles move as g_m/C does in the circuit. c_smo (4.8 pF, the
+capacitance drawn on SMO), r_source, i_pair, i_follower and n (1.3) are set from the circuit, and the
+others are fitted, each bounded and positive on a log scale.
 
 The model bench (``python3 -m model.bench``, bench ``model``) runs at every corner on the same
 netlist as the channel benches, so the core is extracted. Its block runs set the parameters:
@@ -426,15 +437,16 @@ netlist as the channel benches, so the core is extracted. Its block runs set the
    * - Run
      - Parameters
    * - Slow ramp of the photocurrent from 0 to 30 µA
-     - r_g (the resistor's own current against X − VCM), β, β₂, β₃, α, α₂, α₃, v_offset
+     - r_g (the resistor's own current against X − VCM), β, β₂, β₃ and v_dsat, α, α₂, α₃, v_offset
    * - Slow ramp of X from rail to rail through 1 kΩ
      - z_low, z_high
-   * - AC from the photocurrent at 0.5, 12.5 and 25 µA
-     - the Y terminal against its reference, and β(s) and α(s) measured in the channel, at each level
+   * - AC from the photocurrent at 0.5, 12.5 and 25 µA, fitted over the three levels at once
+     - i_ab, k_mirror, c_gate6 and c_copy from β(s); n_y, a_y, c_rgo, c_cg and c_y from the Y
+       terminal; c_follower, c_zero, c_output and c_load from α(s)
    * - AC of a current into X, into OUT and into VCM
      - r_x and c_x; r_z; the driver's impedance with the channel's returns taken out, and f_reference
-   * - Enable with a 2 ns edge
-     - vcm_slew, tau_vcm, tau_bias, mid_ratio
+   * - Enable with a 2 ns edge, HOLD high
+     - vcm_slew, tau_bias from the delay, mid_ratio, and tau_vcm from VCM's settling within 1 %
 
 The model then runs the transimpedance AC bench of tz_ac and the THD record. bw_error_pct compares
 the model's bandwidth with the transistors' as tz_ac gives it (the worst of the three levels), and
