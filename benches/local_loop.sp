@@ -3,7 +3,7 @@ loop gain of the current buffer's local mirror loops, M6-M8 and MP3A/MP3B-M8A, d
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 * the isolated p-wells' junctions, which the capacitance-only extraction under-counts; on the schematic
-* these nodes do not exist and the capacitors hang free
+* the capacitor on IN (M3's p-well) still loads IN, and the others hang free
 .include $ROOT/build/layout/wells.spice
 
 xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD SMO SMI CMO CMI tia_open

@@ -4,7 +4,7 @@ supply rejection, OUT - VCM against a small signal on VDD with every supply pin 
 .include $ROOT/benches/fixture_static.spice
 
 * the isolated p-wells' junctions to VDD, which the capacitance-only extraction under-counts; on the
-* schematic these nodes do not exist and the capacitors hang free
+* schematic the capacitor on IN (M3's p-well) still loads IN, and the others hang free
 .include $ROOT/build/layout/wells.spice
 
 xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 LOOP LOOP PULL PULL OUT VCM X VDD VDD VDD SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open

@@ -3,7 +3,7 @@ loop gain of the current buffer at Y, error-amplifier loop at 0, 0.5 and 25 uA, 
 .include $ROOT/benches/fixture_channel.spice
 .include $ROOT/benches/fixture_static.spice
 * the isolated p-wells' junctions, which the capacitance-only extraction under-counts; on the schematic
-* these nodes do not exist and the diodes hang free
+* the capacitor on IN (M3's p-well) still loads IN, and the others hang free
 .include $ROOT/build/layout/wells.spice
 
 xdut IN VCM OUT IREF EN HOLD DRIVE VDD 0 RGO RGI PGO PGI OUT VCM X VDD VDD VDD SOURCE_MIRROR SOURCE_MIRROR COPY_MIRROR COPY_MIRROR tia_open

@@ -312,3 +312,26 @@ which matches the earlier filter's transfer from VDD to MID within about 1 % and
 kHz to 2 MHz. The share on VDD alone cannot close the supply rejection at ss_cold: less share helps
 ss_cold and costs ff_cold and ss_hot, and more does the opposite.
 
+
+Supply on the class-AB stack at the slow, cold corner
+-----------------------------------------------------
+
+The third set of attempts on the supply rejection at ss_cold looked for the node that carries the
+supply at 1 MHz, with a sense source on every supply pin of the core's devices, on the schematic
+(dark, every pin joined). OUT - VCM carried 0.0585 of VDD, the sum of X - VCM (0.090) and OUT - X
+(0.033), which partly cancel. Holding MPQ's gate alone on VDD took X - VCM to 0.003: the supply
+enters through MPQ, which feeds the MQ1 and MQ2 stack, and reaches X through M5, the pull-down's
+gate, M4, Y and the M3 copy. At ss_cold MPQ works 0.18 V from VDD at the edge of saturation, with
+1.15 uS of output conductance against 0.10 uS at tt. The follower's own lead on the supply (about
+0.1) is cancelled by X lagging VCM and is not the lever.
+
+Eight changes were tried on the schematic (ss_cold, dark and 12.5 uA, against 24.7 and 27.3 dB):
+a cascoded (Ahuja) Miller path in the follower (24.8 and 26.6 dB, with the follower's margin at
+10.8 degrees), MPQ's gate from a local diode of its own (30.0 and 30.3 dB, but 45.8 degrees on the
+class-AB point at ff_cold with the dark current down to 9.8 uA), the same diode at 5:6 to restore
+the dark current (26.6 and 30.1 dB), a wider MPQ (29.5 and 32.8 dB), MQ2 and M5 each in an isolated
+p-well on its source (33.1 and 32.3 dB, with three corners of the class-AB point under 45 degrees),
+and two sizes of the diode with it (32.4 dB at 44.9 degrees; 30.2 and 33.2 dB at 46.4 degrees). The
+gain came mostly from a lower dark current, which costs the class-AB loop's margin at full scale. The
+best change that kept 45 degrees cleared 30 dB by 0.2 dB on the schematic, where extraction costs
+about 0.6 dB and 3.8 degrees today, so none was drawn and the core is unchanged.

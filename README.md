@@ -162,8 +162,10 @@ longer runs stay outside CI, and each writes its result into doc/:
 |---|---|---|
 | `make review-p1` | the supply signal on each supply path of the channel apart (core, mid-rail driver, bias and ladder, logic) at tt, ss_cold and ss_hot, on the schematic | doc/datasheet.rst, Supply rejection |
 | `make crossings` | each block's bench at the crossings of the supply, temperature and passive ranges that the sign-off corners leave out | doc/crossings.rst (last run on the design before the supply, handover and yield repairs) |
-| `make hold-sweep` | the wake bench at every hold count from 0 to 15 and every corner | doc/hold_sweep.rst (last run on the design before the supply, handover and yield repairs) |
-| `make model-defaults` | the model bench at tt, whose parameters become the model's defaults | model/wake_tia.va (last run on the design before the supply, handover and yield repairs) |
+| `make crossings-wake` | the wake bench at 20 and 25 µA at the same crossings | doc/crossings_wake.rst |
+| `make wake-samples` | the wake and psrr benches over 10 fixed-seed mismatch samples each at ss_cold and ss_hot | doc/results_samples.rst |
+| `make hold-sweep` | the wake bench at 20 µA at every hold count from 0 to 15 and every corner | doc/hold_sweep.rst |
+| `make model-defaults` | the model bench at tt, whose parameters become the model's defaults | model/wake_tia.va |
 
 ## Layout of the tree
 
