@@ -96,20 +96,23 @@ def overshoot_pct(time, value, start, stop, before, after):
     return 100.0 * max(0.0, float(beyond.max()))
 
 
-def excursion_after_crossing(time, value, final, after):
+def excursion_after_crossing(time, value, final, after, until=None):
     """Largest distance of a waveform from `final` once it has first reached it after `after`.
 
-    A waveform that never reaches `final` after `after` has no overshoot and gives zero.
+    Only the span up to `until` (the run's end if None) is read. A waveform that never reaches
+    `final` inside that span has no overshoot and gives zero.
     """
     time, value = _checked(np.asarray(time, float), np.asarray(value, float))
-    if not time[0] <= after < time[-1]:
-        raise MeasureError(f"{after:g} s is not inside the run")
+    until = time[-1] if until is None else until
+    if not time[0] <= after < until <= time[-1]:
+        raise MeasureError(f"{after:g} to {until:g} s is not a span inside the run")
     start = np.searchsorted(time, after)
-    side = np.sign(value[start:] - final)
+    stop = np.searchsorted(time, until, side="right")
+    side = np.sign(value[start:stop] - final)
     reached = np.nonzero(side != side[0])[0] if side[0] != 0 else np.array([0])
     if reached.size == 0:
         return 0.0
-    return float(np.max(np.abs(value[start + reached[0]:] - final)))
+    return float(np.max(np.abs(value[start + reached[0]:stop] - final)))
 
 
 def tian_loop_gain(v_sense_voltage_run, i_probe_voltage_run, v_node_current_run, i_probe_current_run):

@@ -134,7 +134,8 @@ def wake(folder):
     emit("ready_error_pct", 100.0 * abs(out_at_ready - final) / abs(step))
     vcm_final = analysis.window_mean(time, data["vcm"], time[-1] - 1e-6, time[-1])
     emit("vcm_error_mv", 1e3 * abs(analysis.value_at(time, data["vcm"], release + 0.5e-6) - vcm_final))
-    emit("vcm_overshoot_mv", 1e3 * analysis.excursion_after_crossing(time, data["vcm"], vcm_final, enable))
+    # the driver's start-up alone: the hold switch's own kick on VCM as HOLD falls is left to the settle
+    emit("vcm_overshoot_mv", 1e3 * analysis.excursion_after_crossing(time, data["vcm"], vcm_final, enable, release))
     held = (time >= request) & (time <= release)
     emit("hold_offset_mv", 1e3 * float(np.max(np.abs(data["out"][held] - data["board"][held]))))
 

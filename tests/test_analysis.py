@@ -303,10 +303,19 @@ def test_excursion_ignores_what_comes_before_its_start():
     assert analysis.excursion_after_crossing(time, early_spike, 1.0, 0.5e-6) == pytest.approx(0.0, abs=1e-6)
 
 
+def test_excursion_stops_at_its_end():
+    time = np.linspace(0, 4e-6, 4001)
+    late_kick = piecewise(time, [(0, 0), (1e-6, 1.03), (1.5e-6, 1.0), (2.5e-6, 1.0), (2.51e-6, 0.9), (2.6e-6, 1.0), (4e-6, 1.0)])
+    assert analysis.excursion_after_crossing(time, late_kick, 1.0, 0.0, 2.4e-6) == pytest.approx(0.03, abs=1e-6)
+    assert analysis.excursion_after_crossing(time, late_kick, 1.0, 0.0) == pytest.approx(0.1, abs=1e-6)
+
+
 def test_excursion_rejects_start_outside_run_and_garbled_input():
     time = np.linspace(0, 4e-6, 401)
     with pytest.raises(MeasureError):
         analysis.excursion_after_crossing(time, np.ones_like(time), 1.0, 5e-6)
+    with pytest.raises(MeasureError):
+        analysis.excursion_after_crossing(time, np.ones_like(time), 1.0, 2e-6, 1e-6)
     garbled = np.ones_like(time)
     garbled[10] = np.nan
     with pytest.raises(MeasureError):

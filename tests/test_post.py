@@ -224,8 +224,10 @@ def test_wake_reads_the_mid_rail_start_up_overshoot(tmp_path, capsys, monkeypatc
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     time = np.linspace(0, 9e-6, 9001)
     columns = sequenced_run(time)
-    # clamped until enable at 0.628 us, then 35 mV past mid-rail and back over 0.5 us
-    columns[1] = np.interp(time, [0, 0.63e-6, 0.9e-6, 1.0e-6, 1.5e-6, 9e-6], [0, 0, 0.9, 0.935, 0.9, 0.9])
+    # clamped until enable at 0.628 us, then 35 mV past mid-rail and back over 0.5 us; the 60 mV kick
+    # as HOLD falls at 1.628 us is not the start-up's
+    columns[1] = np.interp(time, [0, 0.63e-6, 0.9e-6, 1.0e-6, 1.5e-6, 1.63e-6, 1.632e-6, 1.64e-6, 9e-6],
+                           [0, 0, 0.9, 0.935, 0.9, 0.9, 0.84, 0.9, 0.9])
     write_columns(tmp_path / "wake.txt", time, *columns)
     post.wake(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
