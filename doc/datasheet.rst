@@ -522,6 +522,52 @@ ns (fast), a worst hold slack of 0.43 ns (slow) and 0.14 ns (fast, the removal c
 and no routing or antenna violation. The flow's own KLayout DRC and LVS of the sequencer were not
 run.
 
+Sweep steps of the sign-off benches
+-----------------------------------
+
+The slope and swing sweeps and the wake's time step were made coarser so that CI fits a machine of
+two cores. Each change was compared with the earlier step at one corner on the extracted core
+(``signoff sim`` of the bench alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Corner
+     - Earlier step
+     - Present step
+     - Time of one run
+   * - tz_dc, slope_error_pct, unweighted fit
+     - ss_hot
+     - 0.523 % (0.25 µA)
+     - 0.630 % (0.98 µA)
+     - 121 s, 43 s
+   * - tz_dc, slope_error_pct, weighted fit
+     - ss_hot
+     - 0.488 % (0.25 µA)
+     - 0.506 % (0.98 µA)
+     - 121 s, 43 s
+   * - tz_dc, vhigh_step_mv
+     - tt
+     - 0.00091 mV
+     - 0.00090 mV
+     -
+   * - z_swing, low_v and high_headroom_v
+     - ss_cold
+     - 8.5 and 18.0 mV (2 mV)
+     - 10.5 and 19.7 mV (10 mV)
+     - 676 s, 102 s
+   * - wake, settle_us and hold_offset_mv
+     - ss_hot
+     - 1.507 µs and 17.7 mV (2 ns)
+     - 1.510 µs and 18.2 mV (20 ns)
+     - 40 s, 20 s
+
+An unweighted least-squares fit over a curve that bends at the ends of its window moves with the
+step, because each end point stands for a span that the step sets. The fit now weights each point by
+the span of current that it stands for, which approaches the continuous fit over 0.5 to 25 µA. The
+slope figures of earlier runs were made with the unweighted fit at 0.25 µA.
+
 Known limits
 ============
 

@@ -9,7 +9,8 @@ planned fixes to be wrong or unworkable (F1 to F3). A review of that cut found f
 and the change of the follower that V1 asked for was read once more for faults (W1 to W4). The
 model and the sequencer were read for faults once they ran (M1 to M3, L1 and L2). The drawn and
 extracted channel was then reviewed (P1 to P8), and its repairs and the planned modes read once more
-(Q1 to Q5).
+(Q1 to Q5). The repaired channel was reviewed for its wake under mismatch (T1 to T5), and the fixes
+for it read once more (U1 to U5).
 
 Findings on the plan
 --------------------
@@ -401,3 +402,93 @@ once.
      - ML7 fades in by analog steering as MH7 does. The ramp starts at -1/4 of full scale, 6.25 uA
        drawn out of IN, so that it crosses the lower handover.
      - ramp at every corner.
+
+Review of the repairs: the wake under mismatch
+----------------------------------------------
+
+Figures are from the extracted core with the other blocks as schematics. The wake rows over samples
+come from the wake bench with 10 fixed-seed samples (``signoff sim signoff/wake.toml wake --samples
+10``, and ``make wake-samples`` at the slow corners); the rest from ``signoff run
+signoff/wake.toml``. U1 belongs to the drawing of the other blocks and waits for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - Over 10 samples the wake settled in up to 2.23 us at tt (2.30 at ss_cold, 2.27 at ss_hot),
+       because the precharge divider left up to 7.8 mV on MID when HOLD fell.
+     - serious
+     - MID is the string's tap through a 1 MOhm filter resistor of its own with 0.86 pF, and a switch
+       shorts the resistor while HOLD is high, so the capacitors charge from the tap itself. A
+       half-size dummy takes back the switch's charge. vcm_error_mv reads at most 0.13 mV over the
+       samples at every corner, against 7.4 mV before.
+     - wake_time_mismatch (locked), ready_settled_mismatch and hold_offset_mismatch over 10 samples
+       at tt; ``make wake-samples`` at ss_cold and ss_hot.
+   * - T2
+     - The mid-rail driver's start-up rang in one sample at tt (hold_offset 116 mV), because its
+       output device started fully on and the loop took over in slew.
+     - serious
+     - A soft clamp holds the output gate near its working point through a replica of the output
+       device, so the loop starts near its operating point, and a sink boost absorbs the current that
+       the core returns through X into VCM during its own wake. No bias of the pair changes, so its
+       gm and the loop's margin stay as in the steady state. The hold offset reads at most 31 mV over
+       the samples at tt. VCM still overshoots about 0.1 V at ss_hot and ff_hot, from the core's own
+       wake current (see the pending list).
+     - vcm_startup_overshoot_mismatch and hold_offset_mismatch over 10 samples at tt; vcm_loop at
+       every corner; ``make crossings-wake``.
+   * - T3
+     - The model's level dependence was a quadratic through three fitted levels, so at ff_hot it
+       peaked 7.3 dB at 25 uA where the transistors peak 0.9 dB, and its THD read 1.31 %.
+     - serious
+     - The model's parameters are circuit quantities fitted over every level at once: the class-AB
+       split of M3 and M4, poles as g_m/C with g_m from each path's operating current, and M7's
+       headroom. No parameter moves with the level.
+     - model_peaking (1 dB) and model_bandwidth at every corner; model_thd printed.
+   * - T4
+     - The core reached 47,207 um2 with its MIMs beside the devices.
+     - serious
+     - Waits for the drawing of the other blocks. The new mid-rail filter holds 0.86 pF (412 um2 of
+       MIM) against 10.9 pF (about 5,400 um2) before.
+     - the area printed by each block's configuration, once drawn.
+   * - T5
+     - Supply rejection rests on the supply paths cancelling.
+     - minor
+     - The datasheet states that the supply pins share one net and gives each path's rejection
+       apart beside the joined figure.
+     - psrr at every corner; psrr_paths (``make review-p1``) in the datasheet.
+   * - U2
+     - A second divider cannot reach 1 mV, and precharge current through the string's rail switches
+       moves its tap by about 1 mV when it stops.
+     - blocking
+     - The filter charges from the string's own tap, as under T1. The string carries only its own
+       current, the same before and after HOLD falls.
+     - as T1.
+   * - U3
+     - A filter capacitor held across sleep never helps a run from reset and needs under 1.1 pA of
+       leakage.
+     - serious
+     - Dropped, as the plan does.
+     - none needed.
+   * - U4
+     - A tail boost could lift the driver's crossover past its zero's range, and a current limit
+       could starve the offset DAC of the later mode.
+     - serious
+     - Neither is used: the pair's bias never changes, and the clamps are soft, so the driver still
+       sources 37.5 uA in DC at ss_cold with VCM within 2 mV of MID (scratch deck, schematic).
+     - vcm_loop at every corner; the wake rows over samples.
+   * - U5
+     - CI took about 190 CPU-minutes on 8 cores, mostly tz_dc (55 runs of 112 s) and z_swing (5 runs
+       of 9 minutes).
+     - serious
+     - tz_dc steps 0.98 uA with a fit weighted by each point's span of current, 33 points against 129,
+       so the figure no longer moves with the step (0.02 % at ss_hot); z_swing steps 10 mV against 2
+       mV (2 mV on either figure at ss_cold); the wake decks take a 20 ns maximum step (under 4 ns of
+       settle at tt and ss_hot).
+     - each configuration's wall and CPU time, printed by ``make signoff``.
+
