@@ -141,6 +141,7 @@ review-r8: all
 review-p1: all
 	$(SIGNOFF) sim $(CONFIG) psrr_paths --corner tt,ss_cold,ss_hot --schematic --samples 0 -j 2 \
 	  --out build/signoff/review-p1
+	python3 doc/paths_table.py build/signoff/review-p1/spec > doc/psrr_paths.rst
 
 clean:
 	rm -rf build

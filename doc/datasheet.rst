@@ -302,11 +302,21 @@ extracted core with the isolated p-wells' junctions added.
      - -0.5
 
 Ripple at the clock's frequency passes to OUT undiminished, so the supply of the channel must be
-clean at 8 MHz while it samples. ``make review-p1`` drives each supply path alone at 12.5 µA on the
-schematic. At 1 MHz the core's path and the bias block's with the ladder each carry 1.3 to 1.4 of
-the signal, and they cancel to 0.003 to 0.04 when joined (tt, ss_cold, ss_hot). The mid-rail driver
-carries 0.024 and the logic buffers below 0.001. What is left is the follower's output stage and the
-M3 copy path, whose gates do not follow VDD at 1 MHz.
+clean at 8 MHz while it samples.
+
+The rejection rests on the supply paths cancelling. The core, the mid-rail driver, the bias block
+with the ladder, and the logic buffers each have a supply pin inside the channel, and ``tia`` joins
+them as VDD. They must stay one net, also when the channel is drawn and placed: fed apart, the
+core's path and the references' path each carry more than the signal at 1 MHz. ``make review-p1``
+drives each path alone at 12.5 µA on the schematic (bench psrr_paths) and prints OUT − VCM against
+the signal:
+
+.. include:: psrr_paths.rst
+
+What is left at 1 MHz with the paths joined comes mostly from the class-AB stack of the current
+buffer: at ss_cold MPQ, which feeds it, works 0.18 V from VDD at the edge of saturation, and the
+supply reaches X through M5, the pull-down and the M3 copy (Design failures, "Supply on the class-AB
+stack at the slow, cold corner").
 
 Handovers of the follower
 =========================

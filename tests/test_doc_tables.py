@@ -135,3 +135,33 @@ def test_hold_sweep_reads_a_run_with_a_level_set(tmp_path):
     values = hold_sweep_table.read(run)
     assert values[("wake_time", 8)]["tt"] == 1.35
     assert values[("wake_time", 12)]["tt"] == 1.85
+
+
+import paths_table  # noqa: E402
+
+
+def paths_run(folder, corner, scale=1.0, drop=None):
+    run = folder / "psrr_paths" / corner
+    run.mkdir(parents=True)
+    lines = ["Circuit: supply rejection of each block's supply pin alone"]
+    for index, (path, _) in enumerate(paths_table.PATHS):
+        for place, (frequency, _) in enumerate(paths_table.FREQUENCIES):
+            name = f"{path}_{frequency}"
+            if name != drop:
+                lines.append(f"{name:<20}=  {scale * (index + 1) * 10 ** -place:.6e}")
+    (run / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_paths_table_reads_each_corner(tmp_path, capsys):
+    paths_run(tmp_path, "tt")
+    paths_run(tmp_path, "ss_cold", scale=2.0)
+    paths_table.main(tmp_path)
+    text = capsys.readouterr().out
+    assert "   * - Mid-rail driver\n     - ss_cold\n     - 4\n     - 0.4\n" in text
+    assert "   * - All four joined\n     - tt\n     - 5\n     - 0.5\n     - 0.05\n     - 0.005" in text
+
+
+def test_paths_table_rejects_a_missing_measure(tmp_path):
+    paths_run(tmp_path, "tt", drop="joined_1mhz")
+    with pytest.raises(SystemExit):
+        paths_table.read(tmp_path)
