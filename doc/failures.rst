@@ -335,3 +335,31 @@ and two sizes of the diode with it (32.4 dB at 44.9 degrees; 30.2 and 33.2 dB at
 gain came mostly from a lower dark current, which costs the class-AB loop's margin at full scale. The
 best change that kept 45 degrees cleared 30 dB by 0.2 dB on the schematic, where extraction costs
 about 0.6 dB and 3.8 degrees today, so none was drawn and the core is unchanged.
+
+Mid-rail driver starting fully on
+---------------------------------
+
+Over 10 fixed-seed samples at tt the wake bench read hold_offset_mv up to 116 mV against 50 mV,
+with VCM ringing from +240 to -320 mV in one sample while HOLD was high (extracted core). The
+driver's output device started fully on and charged VCM at up to 45 uA, while the 2.5 uA tail slewed
+its gate through the Miller capacitor, so the loop took over in slew. Pulling the output gate to VDD
+in power-down instead left the output stage sinking its 30 uA at wake and dragged VCM down, and a
+tail of three units with degeneration gained nothing, because the first stage's slew was not the
+limit. A soft clamp now lifts the output gate to about 0.17 V under a narrow replica of the output
+device, so the device starts near its working point. A first replica clamp, as long as the output
+device and with the clamp equal to its level shift, capped the output near 35 uA and left a 17 mV
+offset, because a narrow pfet reads a low gate voltage; the replica is now 0.42 um wide and the clamp
+1/76 of the level shift.
+
+Core's wake current into VCM
+----------------------------
+
+With the clamp alone VCM still rang at ss_hot and ff_hot (590 and 645 mV of overshoot). With an ideal
+mid-rail source in place of the driver, the current that the core returns through X and the hold
+switch into VCM during its own wake peaked at 60 uA at tt, 128 uA at ss_hot and 152 uA at ff_hot,
+against the driver's 30 uA of sink. A sink boost now steers a pair's current onto the output gate
+once it passes a replica's threshold and mirrors it into the sink. An upper clamp made of a diode to
+a replica node floated up, because the clamp current lifted the node, and a boost of one tail unit
+with a mirror of 16 was unstable in large signal (203 mV at tt); the boost has two tail units. A bleed
+on the boost mirror's input and a boost pair at eight to one each cost supply rejection or overshoot
+(23.89 dB at ss_cold, or 155 mV over the samples at tt), and the pair stays at four to one.
