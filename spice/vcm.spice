@@ -35,7 +35,7 @@ XMLD G SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 * during its own wake the core returns up to about 130 uA through X into VCM at ss_hot, four times what xmn
 * sinks from one unit. Once a rises about 0.1 V past u, where xmp is nearly off, the pair steers its 5 uA
 * onto a. xmbc holds a there, so a has little to slew back when the current reverses, and xmb1's half,
-* mirrored sixteen times into b, lets xmn sink up to about 300 uA.
+* mirrored sixteen times into b, lets xmn sink up to about 300 uA at ss_hot.
 XMBU U U SUPPLY VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of xmp at a quarter unit, u sits about 0.1 V above a at quiescent
 XMBS U NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit
 XMBC A A BT VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper clamp on a
@@ -43,7 +43,7 @@ XMB1 E A BT VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 
 XMB2 SUPPLY U BT VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times xmbc and xmb1 together, so about 1 % of the tail reaches a and e at quiescent
 XMBT1 BT NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 2.5 uA
 XMBT2 BT NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 2.5 uA
-XMBP E E VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short, so e turns the boost on and off within a few ns
+XMBP E E VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short and narrow, so e is quick enough that the boost does not ring at wake
 XMBQ B E VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sixteen times xmbp, for the core's wake current at ff_hot
 
 * compensation
