@@ -36,7 +36,7 @@ XMLD G SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 * sinks from one unit. Once a rises about 0.1 V past u, where xmp is nearly off, the pair steers its 5 uA
 * onto a. xmbc holds a there, so a has little to slew back when the current reverses, and xmb1's half,
 * mirrored sixteen times into b, lets xmn sink up to about 300 uA at ss_hot.
-XMBU U U SUPPLY VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of xmp at a quarter unit, u sits about 0.1 V above a at quiescent
+XMBU U U SUPPLY VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of xmp at a quarter unit, u sits about 90 mV above a at quiescent, and narrower costs supply rejection at ss_cold
 XMBS U NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit
 XMBC A A BT VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper clamp on a
 XMB1 E A BT VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xmbc
