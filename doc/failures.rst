@@ -363,3 +363,16 @@ a replica node floated up, because the clamp current lifted the node, and a boos
 with a mirror of 16 was unstable in large signal (203 mV at tt); the boost has two tail units. A bleed
 on the boost mirror's input and a boost pair at eight to one each cost supply rejection or overshoot
 (23.89 dB at ss_cold, or 155 mV over the samples at tt), and the pair stays at four to one.
+
+Late sink boost with the faster mid-rail filter
+-----------------------------------------------
+
+Once MID came from the string's tap through the new filter, VCM rang near 16 MHz about MID by 50 to
+70 mV between 0.8 and 1.0 us of every wake at tt, and in three of 10 samples a peak touched VCM's
+final value before MID settled, so vcm_overshoot_mv read up to 108 mV (extracted core). The boost
+mirror's input node carried about 80 fF of gate at 1 um length, so the sink boost came in 40 to 80 ns
+late and released as late, and pulled VCM under MID. The mirror is now 0.5 um long with a quarter of
+the gate on its input, and 16 to 1, so the sink follows the core's wake current and holds VCM within
+146 mV of MID up to 300 uA at ss_hot (DC, scratch deck). A floor on the sink's gate and a wider
+replica each left the ring as large or larger, and a narrower replica cost supply rejection at
+ss_cold (23.88 dB). vcm_overshoot_mv then read 11.0 to 13.6 mV over the samples at tt.
