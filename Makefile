@@ -119,7 +119,7 @@ HOLD_COUNTS := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 hold-sweep: all
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at hold_count=$(HOLD_COUNTS) \
 	  --at level=2e-5 --samples 0 -j 4 --out build/signoff/hold-sweep | tee build/signoff/hold-sweep.log
-	python3 doc/hold_sweep_table.py build/signoff/hold-sweep/spec/values.csv > doc/hold_sweep.rst
+	python3 doc/hold_sweep_table.py build/signoff/hold-sweep/spec > doc/hold_sweep.rst
 
 # design review R1: current buffer operating point at the slow corners, on the schematic, whose
 # devices keep their names; the capacitance-only extraction leaves the operating point unchanged

@@ -168,10 +168,11 @@ The sequencer raises EN on the clock edge that samples EN_REQ high. The bias lin
 the mid-rail driver start together, and HOLD ties X to VCM while they settle, so OUT stays at
 mid-rail. HOLD falls HOLD_CYCLES cycles later, X moves to VCM + I·R_G, and OUT follows once DRIVE
 is high. READY rises when OUT has settled. A hold of 8 cycles is the design point: the wake bench
-with 20 µA takes 1.35 µs at tt and at most 1.51 µs over the corners, from the request to
-OUT within 1% of its final value. At 7, 8.5, 10 and 11 µA, where X settles inside the upper
-handover, it takes at most 1.96 µs (7 µA at ss_cold and ss_hot), where 1% is only 1.4 mV and the
-precharged mid-rail filter's residue of about 1 mV still decays.
+with 20 µA settles from the request to OUT within 1% of its final value in 1.35 to 1.62 µs over the
+corners, and at most 1.66 µs over 10 fixed-seed mismatch samples at each of tt, ss_cold and ss_hot.
+At 7, 8.5, 10 and 11 µA, where X settles inside the upper handover, it takes at most 1.74 µs (7 µA at
+ff_hot). While HOLD is high, the mid-rail filter charges from the ladder's own tap, so MID is within
+0.13 mV of its final value 0.5 µs after HOLD falls in every sample.
 
 .. list-table:: Sequencer timing, in cycles of CLK after the edge that samples EN_REQ high
    :header-rows: 1
@@ -197,14 +198,19 @@ clocked by CLK, such as the LED timing logic, and must meet the flip-flop's setu
 request from another clock domain must be synchronised outside the channel, and its two extra
 cycles then add 0.25 µs to the wake.
 
-The mid-rail driver overshoots by about 0.3 V when it is enabled and settles in about 0.3 µs (see
-the wake curve), so with a short hold OUT follows VCM through that overshoot. The wake bench ran at
-every hold count and corner (``make hold-sweep``, last run on the design before the supply,
-handover and yield repairs, whose figures the following sentences and table give). OUT is within 1% of its final value when READY
-rises at every count, so the least count that keeps the 1% figure is 0, because READY waits at least
-7 cycles after HOLD falls and 15 after EN. The wake stays within 2 µs at every corner for counts of
-0 to 12 and is shortest for counts of 2 to 5 (1.09 to 1.36 µs). Each cycle beyond 5 adds 0.125 µs,
-and counts of 13 and more make the wake longer than 2 µs.
+At wake the mid-rail driver's output gate starts from a soft clamp near its working point, and a sink
+boost absorbs the current that the core returns into VCM during its own wake. VCM reaches mid-rail
+without ringing: from EN until HOLD falls it moves at most 14 mV past its final value over the
+samples at tt, 47 mV at ss_cold, and 65 to 90 mV at ss_hot, ff_hot and ff_cold, where the core's wake
+current is largest. OUT stays within 50 mV of the board's mid-rail while HOLD is high (hold offset at
+most 31 mV over the samples at tt and 49.7 mV in one sample at ss_cold).
+
+The filter on MID charges only while HOLD is high, so the hold count must be 4 or more. The wake bench
+ran at 20 µA at every hold count and corner (``make hold-sweep``, on the present design). The wake
+stays within 2 µs at every corner for counts of 4 to 12, and OUT is within 1% of its final value when
+READY rises for counts of 4 to 15. With counts of 0 to 3 MID has not reached the tap when HOLD falls
+and decays towards it with the filter's 1 µs, so the wake takes 2.4 µs or more at some corner. Each
+cycle beyond 5 adds 0.125 µs, and counts of 13 and more make the wake longer than 2 µs.
 
 .. include:: hold_sweep.rst
    :start-line: 5

@@ -10,11 +10,24 @@ import results_table  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 
 
-def test_hold_sweep_counts_each_row_at_its_worst_corner():
-    values = hold_sweep_table.read(CASES / "hold_sweep_values.csv")
+def hold_runs(folder, settles, ready=0.2):
+    """settles: {(count, corner): settle in us, or None for a run whose post script stopped}."""
+    for (count, corner), settle in settles.items():
+        run = folder / "wake" / f"{corner}_hold_count_{count}.0_level_2e-05"
+        run.mkdir(parents=True)
+        text = ("wake: run ends 3.56 us after the settle, under 5.0 us\n" if settle is None
+                else f"settle_us = {settle}\nready_error_pct = {ready * (1 + count)}\n")
+        (run / "post.log").write_text(text)
+
+
+def test_hold_sweep_counts_each_row_at_its_worst_corner(tmp_path):
+    hold_runs(tmp_path, {(0, "tt"): None, (0, "ss_hot"): 1.4, (1, "tt"): 1.9, (1, "ss_hot"): 2.1,
+                         (2, "tt"): 1.5, (2, "ss_hot"): 1.3})
+    values = hold_sweep_table.read(tmp_path)
     corners = ["tt", "ss_hot"]
-    assert hold_sweep_table.counts_within(values, corners, "wake_time", 2.0) == [0, 2]
-    assert hold_sweep_table.counts_within(values, corners, "ready_settled", 1.0) == [1, 2]
+    assert hold_sweep_table.counts_within(values, corners, "settle_us", 2.0) == [2]
+    assert hold_sweep_table.counts_within(values, ["ss_hot"], "settle_us", 2.0) == [0, 2]
+    assert hold_sweep_table.counts_within(values, corners, "ready_error_pct", 0.5) == [1]
 
 
 def test_hold_sweep_spans():
@@ -22,18 +35,21 @@ def test_hold_sweep_spans():
     assert hold_sweep_table.spans([]) == "none"
 
 
-def test_hold_sweep_table_prints_worst_at_ready(capsys):
-    hold_sweep_table.main(CASES / "hold_sweep_values.csv")
+def test_hold_sweep_table_marks_a_run_with_no_figure(tmp_path, capsys):
+    hold_runs(tmp_path, {(0, "tt"): None, (0, "ss_hot"): 1.4, (8, "tt"): 1.35, (8, "ss_hot"): 1.51})
+    hold_sweep_table.main(tmp_path)
     text = capsys.readouterr().out
-    assert "for the counts 0, 2." in text
-    assert "- 1.5\n" in text
+    assert "   * - 0\n     - over 3.5\n     - 1.40\n     - \n" in text
+    assert "   * - 8\n     - 1.35\n     - 1.51\n     - 1.8\n" in text
+    assert "for the counts 8." in text
 
 
-def test_hold_sweep_rejects_an_empty_run(tmp_path):
-    empty = tmp_path / "values.csv"
-    empty.write_text("row,where,value,unit,netlist\n")
+def test_hold_sweep_rejects_an_empty_or_broken_run(tmp_path):
     with pytest.raises(SystemExit):
-        hold_sweep_table.read(empty)
+        hold_sweep_table.read(tmp_path)
+    (tmp_path / "wake" / "tt_hold_count_3.0").mkdir(parents=True)
+    with pytest.raises(SystemExit):
+        hold_sweep_table.read(tmp_path)
 
 
 def test_results_worst_follows_the_bound():
@@ -127,14 +143,70 @@ def test_crossings_wake_rejects_a_missing_run(tmp_path):
         crossings_wake_table.main(tmp_path)
 
 
-def test_hold_sweep_reads_a_run_with_a_level_set(tmp_path):
-    run = tmp_path / "values.csv"
-    run.write_text("row,where,value,unit,netlist\n"
-                   "wake_time,tt hold_count=8.0 level=2e-05,1.35,us,schematic\n"
-                   "wake_time,tt hold_count=12.0 level=2e-05,1.85,us,schematic\n")
-    values = hold_sweep_table.read(run)
-    assert values[("wake_time", 8)]["tt"] == 1.35
-    assert values[("wake_time", 12)]["tt"] == 1.85
+import samples_table  # noqa: E402
+
+
+def sample_runs(folder, bench, corner, logs):
+    for number, text in enumerate(logs, start=1):
+        run = folder / bench / f"{corner}_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+
+
+def test_samples_span_in_either_order(tmp_path):
+    sample_runs(tmp_path, "psrr", "ss_cold", ["min_db = 27.2\n", "min_db = 22.7\n", "min_db = 25\n"])
+    sample_runs(tmp_path, "psrr", "ss_hot", ["min_db = 28.6\n", "min_db = 31.9\n"])
+    runs = samples_table.read(tmp_path, "psrr")
+    assert samples_table.span([run["min_db"] for run in runs["ss_cold"]]) == "22.7 to 27.2"
+    assert samples_table.span([run["min_db"] for run in runs["ss_hot"]]) == "28.6 to 31.9"
+    assert sorted(runs) == ["ss_cold", "ss_hot"]
+
+
+def test_samples_ignore_the_nominal_run(tmp_path):
+    sample_runs(tmp_path, "psrr", "ss_cold", ["min_db = 24\n"])
+    (tmp_path / "psrr" / "ss_cold").mkdir()
+    (tmp_path / "psrr" / "ss_cold" / "post.log").write_text("min_db = 99\n")
+    assert [run["min_db"] for run in samples_table.read(tmp_path, "psrr")["ss_cold"]] == [24.0]
+
+
+def test_samples_reject_garbled_and_missing_runs(tmp_path):
+    sample_runs(tmp_path, "psrr", "ss_cold", ["min_db 24\n"])
+    with pytest.raises(SystemExit):
+        samples_table.read(tmp_path, "psrr")
+    with pytest.raises(SystemExit):
+        samples_table.read(tmp_path, "wake")
+    empty = tmp_path / "other"
+    (empty / "wake" / "ss_cold_sample_1").mkdir(parents=True)
+    with pytest.raises(SystemExit):
+        samples_table.read(empty, "wake")
+
+
+import crossings_wake_table  # noqa: E402
+
+
+def crossing_runs(folder, entries):
+    for (corner, level), text in entries.items():
+        run = folder / "wake" / f"{corner}_level_{level}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+
+
+def test_crossings_wake_marks_misses(tmp_path, capsys):
+    figures = "settle_us = {}\nready_error_pct = 0.4\nhold_offset_mv = 12\nvcm_error_mv = 0.3\nvcm_overshoot_mv = 8\n"
+    entries = {(corner, level): figures.format(1.5)
+               for corner in crossings_wake_table.CORNERS for level in ("2e-05", "2.5e-05")}
+    entries[("tt_cold_1v98", "2.5e-05")] = figures.format(2.31)
+    crossing_runs(tmp_path, entries)
+    crossings_wake_table.main(tmp_path)
+    text = capsys.readouterr().out
+    assert text.count("**2.31** (missed)") == 1
+    assert "     - 25\n" in text and "     - 20\n" in text
+
+
+def test_crossings_wake_rejects_a_missing_run(tmp_path):
+    crossing_runs(tmp_path, {("ss_cold_rc_low", "2e-05"): "settle_us = 1.5\n"})
+    with pytest.raises(SystemExit):
+        crossings_wake_table.main(tmp_path)
 
 
 import paths_table  # noqa: E402
