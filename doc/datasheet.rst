@@ -121,7 +121,8 @@ The sequencer's pins:
      - 1 requests a wake, 0 puts the channel to sleep; must come from logic on CLK
    * - HOLD_CYCLES[3:0]
      - input
-     - Length of the hold in cycles, taken on the edge that starts the wake
+     - Length of the hold in cycles, taken on the edge that starts the wake; 4 to 12 keep the wake
+       within 2 µs, 8 is the design point
    * - EN, HOLD, DRIVE
      - output
      - To the channel's pins of the same names

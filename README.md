@@ -116,6 +116,10 @@ has settled:
 | DRIVE | rises 5 cycles after EN, or when HOLD falls if that is sooner |
 | READY | rises 15 cycles after EN and at least 7 cycles after HOLD falls |
 
+HOLD also charges the mid-rail filter from the ladder's own tap, so HOLD_CYCLES must be 4 or more:
+the wake stays within 2 µs at every corner for counts of 4 to 12 (doc/hold_sweep.rst), and 8 is
+the design point.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE d_cosim, its Icarus Verilog bridge (ivlng) and its vlnggen
