@@ -266,11 +266,11 @@ slow and fast Liberty corners of the routed layout. Stretch rows gate nothing.
 
 .. include:: results.rst
 
-Four rows are missed. cbuf_headroom lifts X 50 mV past full scale and reads the loss of X's current:
-3.76 % at ss_hot and 1.28 % at ss_cold against 0.5 %, because M7 then works about 0.19 V from VDD in
-moderate to strong inversion. psrr reads 24.0 dB at ss_cold against 30 dB (see Supply rejection).
-The noise row is a stretch row and is missed (see Noise). model_thd, also a stretch row, is missed
-at ff_hot (see Model).
+Two binding rows of the project's own are missed, each out of reach after three recorded attempts.
+cbuf_headroom lifts X 50 mV past full scale and reads the loss of X's current: 3.76 % at ss_hot and
+1.28 % at ss_cold against 0.5 %, because M7 then works about 0.2 V from VDD in moderate to strong
+inversion. psrr reads 23.9 dB at ss_cold against 30 dB (see Supply rejection). The noise row is a
+stretch row and is missed (see Noise). Every row of the specification is met.
 
 Supply rejection
 ================
@@ -352,12 +352,12 @@ folder with doc/curves.py). The pulse bench wakes the channel, takes a dark samp
 Noise
 =====
 
-The input-referred current noise from 100 Hz to 1 MHz is 10.4 nA rms at tt with the extracted
+The input-referred current noise from 100 Hz to 1 MHz is 10.9 nA rms at tt with the extracted
 core, against the stretch row's 6 nA. This figure is an estimate from ``.noise``. ngspice has no
 periodic noise analysis, and the channel is static while READY is high, so the estimate holds for a
 sample taken then. The largest contributors, from ``benches/noise_breakdown.sp`` at tt on the
 schematic (``signoff sim signoff/wake.toml noise_breakdown --corner tt --schematic``, total
-10.4 nA), are mostly flicker noise:
+10.9 nA), are mostly flicker noise:
 
 .. list-table::
    :header-rows: 1
@@ -366,14 +366,14 @@ schematic (``signoff sim signoff/wake.toml noise_breakdown --corner tt --schemat
      - Each (nA rms)
      - Of which flicker (nA rms)
    * - M4 replica units XM4R_1, XM4R_2 (current buffer)
-     - 3.99
-     - 3.21
+     - 4.01
+     - 3.22
    * - Input pair XM1, XM2 (mid-rail driver)
-     - 2.36
-     - 1.90
+     - 2.35, 2.40
+     - 1.90, 1.92
    * - Pull-down units XM4_1 to XM4_4 (current buffer)
-     - 2.07
-     - 1.65
+     - 2.08
+     - 1.66
    * - Sinks xsink_left, xsink_right (follower)
      - 2.04
      - 1.59
@@ -386,12 +386,17 @@ schematic (``signoff sim signoff/wake.toml noise_breakdown --corner tt --schemat
    * - Mirror units XM6_1, XM6_2 (current buffer)
      - 1.48
      - 0.46
+   * - Mid-rail filter resistors XRF_1 to XRF_8 (ladder)
+     - 1.03
+     - none
 
 Three recorded attempts on this row are kept in the pending list: two M4 replica units with a
 degenerated M3 copy (12.6 to 10.9 nA), all six M4 and M4R units at 40 by 2 µm (10.3 nA, with the
 class-AB loop down to 41 degrees and 144 µA), and a larger input pair in the mid-rail driver (10.5 nA,
-with vcm_loop down to 30 to 46 degrees at ff_cold). The filtered mid-rail tap halved the ladder's
-share (1.8 to 0.9 nA).
+with vcm_loop down to 30 to 46 degrees at ff_cold). The mid-rail filter's 1 MΩ, whose noise reaches
+VCM below the filter's 160 kHz pole, adds 2.9 nA in its own right (10.45 nA before it): its capacitors
+are small so that they charge from the tap within the hold, and four times the capacitance would halve
+this share but leave MID short of the tap when HOLD falls.
 
 Model
 =====
@@ -589,14 +594,21 @@ Known limits
 ============
 
 - The compliance of X 50 mV past full scale (cbuf_headroom) and the supply rejection at ss_cold
-  (psrr) are missed, as described under Performance and Supply rejection.
-- The noise stretch row is missed, as described under Noise, and the model's THD stretch row is
-  missed at ff_hot, as described under Model.
+  (psrr) are missed, as described under Performance and Supply rejection. Over 10 samples the supply
+  rejection also misses 30 dB in some samples at ss_hot.
+- The noise stretch row is missed, as described under Noise.
+- The hold count must be 4 or more, because the mid-rail filter charges only while HOLD is high.
+- VCM moves 65 to 90 mV past mid-rail during the wake at ss_hot, ff_hot and ff_cold, and up to 92 mV
+  at the crossings of the ranges, while HOLD is high (``make crossings-wake``). OUT stays within 50
+  mV of the board's mid-rail there, and the wake within 2 µs, but one sample at ss_cold leaves the
+  hold offset at 49.7 mV.
+- When HOLD falls, the hold switch's charge moves VCM by about 44 mV for a few nanoseconds. The
+  settle of OUT includes it.
 - The class-AB point of the regulated common-gate loop reads 47.4 degrees at ss_cold, under its
   design target of 50 degrees, though above the row's 45.
-- The LED pulse overshoots 5.0 % at tt and 10.0 % at ff_hot on the extracted core, within 1.3 points
-  of the schematic at every corner. No row binds the overshoot.
+- The active current at tt is 144 µA, over the 140 µA design target and under the 150 µA limit.
 - The crossings of the ranges (``make crossings``) were last run on the design before the supply,
-  handover and yield repairs, and their table is that run's.
+  handover and yield repairs, and their table is that run's. The wake at those crossings is newer
+  (``make crossings-wake``, on the present design).
 - The sequencer's bench runs around the model at typical parameters only. The settling at every
   corner is shown by the transistor benches wake and pulse.
