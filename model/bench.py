@@ -65,7 +65,10 @@ def model_deck(title, header, parameters, body, control, instance="ndut IN VCM O
     lines = [title, f".include {header}",
              f".include {ROOT / 'benches/fixture_channel.spice'}", f".include {ROOT / 'benches/fixture_static.spice'}",
              f".model channel wake_tia {card}", instance,
-             body, ".control", "set num_threads=1", f"pre_osdi {ROOT / 'build/model/wake_tia.osdi'}",
+             body, ".control", "set num_threads=1",
+             # 1 pS from every node, the model's internal states too, keeps the enable run from a
+             # time step collapse on a state that has nothing else to VSS at ff_cold
+             "option rshunt=1e12", f"pre_osdi {ROOT / 'build/model/wake_tia.osdi'}",
              control, ".endc", ".end", ""]
     return "\n".join(lines)
 

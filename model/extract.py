@@ -428,8 +428,10 @@ def settling_lag(settle, target, slew, tau_bias, tolerance=0.01, step=1e-10):
     """Time constant of the model's mid-rail that gives it the measured settling within tolerance.
 
     The same two equations as bias_lag are integrated from enable until the mid-rail comes within
-    tolerance of target, and the time constant is found by bisection. A slew too slow for the
-    settling time fails.
+    tolerance of target, and the time constant is found by bisection between settle / 1000 and
+    settle. Where the bias lag and the slew alone already take longer than the measured settling,
+    the shortest time constant is the closest the model comes, and it is returned; the bench's
+    vcm_settle figures then show the difference.
     """
     if not settle > 0 or not target > 0 or not slew > 0:
         raise MeasureError("settling time, target and slew must be positive")
@@ -440,7 +442,7 @@ def settling_lag(settle, target, slew, tau_bias, tolerance=0.01, step=1e-10):
 
     low, high = settle * 1e-3, settle
     if settle_of(low) > settle:
-        raise MeasureError(f"the mid-rail cannot settle in {settle:g} s at a slew of {slew:g} V/s")
+        return float(low)
     for _ in range(30):
         middle = math.sqrt(low * high)
         if settle_of(middle) > settle:

@@ -262,8 +262,10 @@ def test_settling_lag_recovers_the_time_constant_of_its_own_equations():
     target, slew, tau_bias, tau_vcm = 0.9, 1e8, 3e-11, 120e-9
     settle = extract._enable_trace(tau_bias, tau_vcm, slew, target, lambda vcm: abs(target - vcm) <= 0.01 * target, 1e-5, 1e-10)
     assert extract.settling_lag(settle, target, slew, tau_bias) == pytest.approx(tau_vcm, rel=0.01)
+    # 5 ns is shorter than the slew alone takes, so the shortest time constant of the search comes back
+    assert extract.settling_lag(5e-9, target, slew, tau_bias) == pytest.approx(5e-12)
     with pytest.raises(MeasureError):
-        extract.settling_lag(5e-9, target, slew, tau_bias)
+        extract.settling_lag(-1e-7, target, slew, tau_bias)
 
 
 def test_bias_lag_recovers_a_lag_shorter_and_longer_than_the_step():
