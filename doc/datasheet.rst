@@ -170,7 +170,8 @@ the mid-rail driver start together, and HOLD ties X to VCM while they settle, so
 mid-rail. HOLD falls HOLD_CYCLES cycles later, X moves to VCM + I·R_G, and OUT follows once DRIVE
 is high. READY rises when OUT has settled. A hold of 8 cycles is the design point: the wake bench
 with 20 µA settles from the request to OUT within 1% of its final value in 1.35 to 1.62 µs over the
-corners, and at most 1.66 µs over 10 fixed-seed mismatch samples at each of tt, ss_cold and ss_hot.
+corners, and at most 1.49 µs over 10 fixed-seed mismatch samples at each of tt, ss_cold and ss_hot
+(``signoff run signoff/wake.toml`` and ``make wake-samples``).
 At 7, 8.5, 10 and 11 µA, where X settles inside the upper handover, it takes at most 1.74 µs (7 µA at
 ff_hot). While HOLD is high, the mid-rail filter charges from the ladder's own tap, so MID is within
 0.13 mV of its final value 0.5 µs after HOLD falls in every sample.
@@ -202,7 +203,7 @@ cycles then add 0.25 µs to the wake.
 At wake the mid-rail driver's output gate starts from a soft clamp near its working point, and a sink
 boost absorbs the current that the core returns into VCM during its own wake. VCM reaches mid-rail
 without ringing: from EN until HOLD falls it moves at most 14 mV past its final value over the
-samples at tt, 47 mV at ss_cold, and 65 to 90 mV at ss_hot, ff_hot and ff_cold, where the core's wake
+samples at tt, 47 mV at ss_cold, and 65 to 88 mV at ss_hot, ff_hot and ff_cold, where the core's wake
 current is largest. OUT stays within 50 mV of the board's mid-rail while HOLD is high (hold offset at
 most 31 mV over the samples at tt and 49.7 mV in one sample at ss_cold).
 
@@ -240,9 +241,9 @@ same transient at tt. The load current is taken out of the core's share.
    * - Block
      - Current (µA)
    * - Conveyor core (current buffer and follower)
-     - 94.7
+     - 94.9
    * - Mid-rail driver
-     - 18.1
+     - 27.8
    * - Bias block and ladder
      - 11.5
    * - Logic input buffers
@@ -250,7 +251,10 @@ same transient at tt. The load current is taken out of the core's share.
    * - Reference current IREF
      - 10.0
    * - Total
-     - 134.3
+     - 144.2
+
+The mid-rail driver's share rose from 18.1 to 27.8 µA with the bias of its start-up clamps and sink
+boost.
 
 Performance
 ===========
@@ -267,7 +271,7 @@ slow and fast Liberty corners of the routed layout. Stretch rows gate nothing.
 .. include:: results.rst
 
 Two binding rows of the project's own are missed, each out of reach after three recorded attempts.
-cbuf_headroom lifts X 50 mV past full scale and reads the loss of X's current: 3.76 % at ss_hot and
+cbuf_headroom lifts X 50 mV past full scale and reads the loss of X's current: 3.93 % at ss_hot and
 1.28 % at ss_cold against 0.5 %, because M7 then works about 0.2 V from VDD in moderate to strong
 inversion. psrr reads 23.9 dB at ss_cold against 30 dB (see Supply rejection). The noise row is a
 stretch row and is missed (see Noise). Every row of the specification is met.
@@ -288,25 +292,28 @@ extracted core with the isolated p-wells' junctions added.
      - 2 MHz
      - 8 MHz
    * - tt
-     - 33.0
-     - 18.1
-     - -0.9
+     - 33.2
+     - 17.8
+     - -0.7
    * - ss_cold
-     - 24.0
-     - 16.6
-     - -0.8
+     - 23.9
+     - 16.4
+     - -1.0
    * - ss_hot
-     - 30.6
-     - 13.3
-     - 0.7
+     - 30.8
+     - 13.1
+     - 0.8
    * - ff_hot
-     - 36.5
-     - 16.6
-     - -0.6
+     - 36.7
+     - 16.3
+     - -0.2
    * - ff_cold
-     - 35.2
-     - 24.9
-     - -0.5
+     - 35.4
+     - 24.5
+     - -0.6
+
+Over 10 fixed-seed samples the least rejection spreads from 22.1 to 27.6 dB at ss_cold and from 29.3
+to 32.4 dB at ss_hot (``make wake-samples``), so some samples at ss_hot also miss 30 dB.
 
 Ripple at the clock's frequency passes to OUT undiminished, so the supply of the channel must be
 clean at 8 MHz while it samples.
@@ -330,9 +337,9 @@ Handovers of the follower
 
 The rail devices fade in over about 80 mV of X. The ramp bench sweeps the photocurrent from −6.25 µA
 (drawn out of IN) to 25 µA and back in 12.5 µs each way, and the largest departure of OUT − X from
-its smooth curve is 0.016 mV at tt and at most 0.107 mV (ss_cold) over the corners, against the
-0.5 mV of the ramp row. The step of OUT − X across VHIGH is 0.006 mV or less at every corner and
-0.76 mV in the worst of 20 mismatch samples.
+its smooth curve is 0.016 mV at tt and at most 0.108 mV (ss_cold) over the corners, against the
+0.5 mV of the ramp row. The step of OUT − X across VHIGH is 0.0063 mV or less at every corner and
+0.67 mV in the worst of 20 mismatch samples.
 
 Curves
 ======
@@ -482,44 +489,59 @@ bw_level_error_pct the worst single level.
      - Model (MHz)
      - bw_error_pct
      - Worst level (%)
+     - Peaking error (dB)
      - THD on the model (%)
+     - VCM settle, transistors and model (µs)
    * - tt
+     - 3.25
      - 3.26
-     - 3.12
-     - 4.4
-     - 18
-     - 0.18
+     - 0.43
+     - 8.7
+     - 0.34
+     - 0.38
+     - 0.449, 0.439
    * - ss_cold
      - 3.24
-     - 3.04
-     - 6.0
-     - 18
-     - 0.42
+     - 3.16
+     - 2.3
+     - 2.3
+     - 0.33
+     - 0.58
+     - 0.540, 0.556
    * - ss_hot
-     - 2.37
-     - 2.22
-     - 6.5
-     - 21
-     - 0.98
+     - 2.36
+     - 2.45
+     - 3.8
+     - 5.4
+     - 0.40
+     - 0.97
+     - 0.589, 0.550
    * - ff_hot
-     - 3.19
-     - 3.14
-     - 1.8
-     - 61
-     - 1.31
+     - 3.17
+     - 3.24
+     - 2.2
+     - 14
+     - 0.49
+     - 0.31
+     - 0.433, 0.427
    * - ff_cold
-     - 4.40
-     - 4.12
-     - 6.3
-     - 24
-     - 0.08
+     - 4.39
+     - 4.28
+     - 2.6
+     - 13
+     - 0.27
+     - 0.29
+     - 0.366, 0.364
 
-The THD is that of OUT on the model for a 20 µA peak-to-peak, 100 kHz sine on 12.5 µA. It misses
-the stretch row's 1 % at ff_hot, where the model's fit at 25 µA peaks 7.3 dB against the
-transistors' 0.9 dB and its bandwidth at that level is 61 % high. At 25 µA the
-transistors' response falls only from -2.5 dB at 6 MHz to -3.0 dB at 8 MHz at tt, so a small error
-in magnitude moves that level's -3 dB point far, which is why the worst single level differs more
-than the bandwidth does.
+The THD is that of OUT on the model for a 20 µA peak-to-peak, 100 kHz sine on 12.5 µA, within the
+stretch row's 1 % at every corner. A 100 kHz sine on the transistors, from a deck outside the benches,
+read 0.40 % at tt and 0.87 % at ss_hot. The peaking error is the largest difference between
+the model's peaking and the transistors' at 0.5, 12.5 and 25 µA, which the model_peaking row holds to
+1 dB. The model peaks 0.05 to 0.5 dB more than the transistors, because its mirror loop has one Q
+for every level and its follower none of the handover's level dependence. The VCM settle is the time
+from EN to VCM within 1 % of its final value in the enable runs of the model bench, with HOLD high. At
+ss_cold the bias lag that gives the transistors' delay already takes longer than their settling,
+so the model's mid-rail takes its shortest time constant and settles 16 ns later.
 
 The model carries no noise, no temperature or supply dependence of its own (each corner has its
 own parameters), and no output capacitance. Its supply current is i_active while enabled and
@@ -607,6 +629,8 @@ Known limits
 - The class-AB point of the regulated common-gate loop reads 47.4 degrees at ss_cold, under its
   design target of 50 degrees, though above the row's 45.
 - The active current at tt is 144 µA, over the 140 µA design target and under the 150 µA limit.
+- The LED pulse overshoots 4.8 % at tt and 10.4 % at ff_hot on the extracted core (pulse bench of
+  signoff run signoff/wake.toml). No row binds the overshoot.
 - The crossings of the ranges (``make crossings``) were last run on the design before the supply,
   handover and yield repairs, and their table is that run's. The wake at those crossings is newer
   (``make crossings-wake``, on the present design).
