@@ -4,11 +4,11 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import crossings_wake_table  # noqa: E402
 import hold_sweep_table  # noqa: E402
+import paths_table  # noqa: E402
 import results_table  # noqa: E402
-
-CASES = Path(__file__).parent / "cases"
-
+import samples_table  # noqa: E402
 
 def hold_runs(folder, settles, ready=0.2):
     """settles: {(count, corner): settle in us, or None for a run whose post script stopped}."""
@@ -77,8 +77,6 @@ def test_results_span_of_a_row_with_both_bounds(tmp_path):
     assert results_table.limit_text(row) == "-5 to 5"
 
 
-import samples_table  # noqa: E402
-
 
 def sample_runs(folder, bench, corner, logs):
     for number, text in enumerate(logs, start=1):
@@ -115,8 +113,6 @@ def test_samples_reject_garbled_and_missing_runs(tmp_path):
         samples_table.read(empty, "wake")
 
 
-import crossings_wake_table  # noqa: E402
-
 
 def crossing_runs(folder, entries):
     for (corner, level), text in entries.items():
@@ -142,74 +138,6 @@ def test_crossings_wake_rejects_a_missing_run(tmp_path):
     with pytest.raises(SystemExit):
         crossings_wake_table.main(tmp_path)
 
-
-import samples_table  # noqa: E402
-
-
-def sample_runs(folder, bench, corner, logs):
-    for number, text in enumerate(logs, start=1):
-        run = folder / bench / f"{corner}_sample_{number}"
-        run.mkdir(parents=True)
-        (run / "post.log").write_text(text)
-
-
-def test_samples_span_in_either_order(tmp_path):
-    sample_runs(tmp_path, "psrr", "ss_cold", ["min_db = 27.2\n", "min_db = 22.7\n", "min_db = 25\n"])
-    sample_runs(tmp_path, "psrr", "ss_hot", ["min_db = 28.6\n", "min_db = 31.9\n"])
-    runs = samples_table.read(tmp_path, "psrr")
-    assert samples_table.span([run["min_db"] for run in runs["ss_cold"]]) == "22.7 to 27.2"
-    assert samples_table.span([run["min_db"] for run in runs["ss_hot"]]) == "28.6 to 31.9"
-    assert sorted(runs) == ["ss_cold", "ss_hot"]
-
-
-def test_samples_ignore_the_nominal_run(tmp_path):
-    sample_runs(tmp_path, "psrr", "ss_cold", ["min_db = 24\n"])
-    (tmp_path / "psrr" / "ss_cold").mkdir()
-    (tmp_path / "psrr" / "ss_cold" / "post.log").write_text("min_db = 99\n")
-    assert [run["min_db"] for run in samples_table.read(tmp_path, "psrr")["ss_cold"]] == [24.0]
-
-
-def test_samples_reject_garbled_and_missing_runs(tmp_path):
-    sample_runs(tmp_path, "psrr", "ss_cold", ["min_db 24\n"])
-    with pytest.raises(SystemExit):
-        samples_table.read(tmp_path, "psrr")
-    with pytest.raises(SystemExit):
-        samples_table.read(tmp_path, "wake")
-    empty = tmp_path / "other"
-    (empty / "wake" / "ss_cold_sample_1").mkdir(parents=True)
-    with pytest.raises(SystemExit):
-        samples_table.read(empty, "wake")
-
-
-import crossings_wake_table  # noqa: E402
-
-
-def crossing_runs(folder, entries):
-    for (corner, level), text in entries.items():
-        run = folder / "wake" / f"{corner}_level_{level}"
-        run.mkdir(parents=True)
-        (run / "post.log").write_text(text)
-
-
-def test_crossings_wake_marks_misses(tmp_path, capsys):
-    figures = "settle_us = {}\nready_error_pct = 0.4\nhold_offset_mv = 12\nvcm_error_mv = 0.3\nvcm_overshoot_mv = 8\n"
-    entries = {(corner, level): figures.format(1.5)
-               for corner in crossings_wake_table.CORNERS for level in ("2e-05", "2.5e-05")}
-    entries[("tt_cold_1v98", "2.5e-05")] = figures.format(2.31)
-    crossing_runs(tmp_path, entries)
-    crossings_wake_table.main(tmp_path)
-    text = capsys.readouterr().out
-    assert text.count("**2.31** (missed)") == 1
-    assert "     - 25\n" in text and "     - 20\n" in text
-
-
-def test_crossings_wake_rejects_a_missing_run(tmp_path):
-    crossing_runs(tmp_path, {("ss_cold_rc_low", "2e-05"): "settle_us = 1.5\n"})
-    with pytest.raises(SystemExit):
-        crossings_wake_table.main(tmp_path)
-
-
-import paths_table  # noqa: E402
 
 
 def paths_run(folder, corner, scale=1.0, drop=None):
