@@ -59,7 +59,7 @@ string that sets its tap at VDD/2, VHIGH at 0.6·VDD and VLOW at 0.46·VDD. MID,
 the tap low-passed by a 1 MΩ res_high_po resistor of its own and 0.86 pF of MIM (a quarter of it on
 VDD), a pole near 160 kHz with the string's 90 kΩ, so VCM carries little of any supply ripple above
 it. While HOLD is high a small switch shorts the filter resistor, so the capacitors charge from the
-tap itself in about 0.1 µs and MID lands on the string's own ratio whatever the string's mismatch. No
+tap itself with a time constant of about 0.13 µs and MID lands on the string's own ratio whatever the string's mismatch. No
 precharge current flows in the string. A half-size dummy takes back the switch's charge as HOLD
 falls. EN low opens the ladder, pulls every bias line to its rail, and clamps IN and VCM to VSS.
 
@@ -620,7 +620,7 @@ Known limits
   rejection also misses 30 dB in some samples at ss_hot.
 - The noise stretch row is missed, as described under Noise.
 - The hold count must be 4 or more, because the mid-rail filter charges only while HOLD is high.
-- VCM moves 65 to 90 mV past mid-rail during the wake at ss_hot, ff_hot and ff_cold, and up to 92 mV
+- VCM moves 65 to 88 mV past mid-rail during the wake at ss_hot, ff_hot and ff_cold, and up to 92 mV
   at the crossings of the ranges, while HOLD is high (``make crossings-wake``). OUT stays within 50
   mV of the board's mid-rail there, and the wake within 2 µs, but one sample at ss_cold leaves the
   hold offset at 49.7 mV.

@@ -427,7 +427,7 @@ signoff/wake.toml``. U1 belongs to the drawing of the other blocks and waits for
      - MID is the string's tap through a 1 MOhm filter resistor of its own with 0.86 pF, and a switch
        shorts the resistor while HOLD is high, so the capacitors charge from the tap itself. A
        half-size dummy takes back the switch's charge. vcm_error_mv reads at most 0.13 mV over the
-       samples at every corner, against 7.4 mV before.
+       samples at tt, ss_cold and ss_hot, against 7.4 mV at tt before.
      - wake_time_mismatch (locked), ready_settled_mismatch and hold_offset_mismatch over 10 samples
        at tt; ``make wake-samples`` at ss_cold and ss_hot.
    * - T2
@@ -480,7 +480,7 @@ signoff/wake.toml``. U1 belongs to the drawing of the other blocks and waits for
        could starve the offset DAC of the later mode.
      - serious
      - Neither is used: the pair's bias never changes, and the clamps are soft, so the driver still
-       sources 37.5 uA in DC at ss_cold with VCM within 2 mV of MID (scratch deck, schematic).
+       sources 37.5 uA in DC at ss_cold with VCM within 2 mV of MID (a scratch deck outside the benches).
      - vcm_loop at every corner; the wake rows over samples.
    * - U5
      - CI took about 190 CPU-minutes on 8 cores, mostly tz_dc (55 runs of 112 s) and z_swing (5 runs

@@ -96,7 +96,7 @@ figure not met, each with its reason and the attempts made:
   attempts (doc/attempts/).
 - noise, a stretch row, is missed (10.9 nA). The breakdown in doc/datasheet.rst shows why.
 - The mid-rail driver's start-up overshoot is held to 50 mV over the samples at tt (14 mV), but reads
-  65 to 90 mV at ss_hot, ff_hot and ff_cold, where no row binds it. Its output resistance at 10 MHz
+  65 to 88 mV at ss_hot, ff_hot and ff_cold, where no row binds it. Its output resistance at 10 MHz
   exceeds the plan's 1 kΩ at some corners in a scratch run, with no bench yet.
 - The mid-rail driver, the bias block, the ladder and the channel's own devices are not drawn yet.
 
