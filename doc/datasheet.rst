@@ -4,7 +4,7 @@ baftia-wake: duty-cycled photodiode channel
 
 baftia-wake is a 20 kΩ transimpedance channel in SKY130 for the photodiode of a wrist-worn
 heart-rate and SpO2 chip. It wakes from full power-down to within 1% of its final output in
-1.51 µs or less at every corner, so the chip can sleep between LED pulses. The channel is a
+1.62 µs or less at the sign-off corners, so the chip can sleep between LED pulses. The channel is a
 second-generation voltage conveyor (VCII) closed as a transimpedance amplifier. The photodiode
 works into the low impedance of the Y terminal, which a regulated common-gate loop holds at
 mid-rail, so the photodiode's 10 pF does not set the bandwidth through a feedback resistor as it
@@ -64,7 +64,8 @@ precharge current flows in the string. A half-size dummy takes back the switch's
 falls. EN low opens the ladder, pulls every bias line to its rail, and clamps IN and VCM to VSS.
 
 The wake-up sequencer ``wake_seq`` (SystemVerilog, 13 flip-flops) turns a request into the channel's
-EN, HOLD and DRIVE and raises READY once OUT has settled.
+EN, HOLD and DRIVE and raises READY after a fixed count of cycles, by which OUT has settled at the
+sign-off corners.
 
 Pins
 ====
@@ -128,7 +129,7 @@ The sequencer's pins:
      - To the channel's pins of the same names
    * - READY
      - output
-     - 1 once OUT may be sampled
+     - 1 once OUT may be sampled, at the sign-off corners (see Known limits)
 
 Operating conditions
 ====================
@@ -167,14 +168,17 @@ Wake
 
 The sequencer raises EN on the clock edge that samples EN_REQ high. The bias lines, the ladder and
 the mid-rail driver start together, and HOLD ties X to VCM while they settle, so OUT stays at
-mid-rail. HOLD falls HOLD_CYCLES cycles later, X moves to VCM + I·R_G, and OUT follows once DRIVE
-is high. READY rises when OUT has settled. A hold of 8 cycles is the design point: the wake bench
-with 20 µA settles from the request to OUT within 1% of its final value in 1.35 to 1.62 µs over the
-corners, and at most 1.49 µs over 10 fixed-seed mismatch samples at each of tt, ss_cold and ss_hot
-(``signoff run signoff/wake.toml`` and ``make wake-samples``).
-At 7, 8.5, 10 and 11 µA, where X settles inside the upper handover, it takes at most 1.74 µs (7 µA at
-ff_hot). While HOLD is high, the mid-rail filter charges from the ladder's own tap, so MID is within
-0.13 mV of its final value 0.5 µs after HOLD falls in every sample.
+mid-rail. HOLD falls HOLD_CYCLES cycles later, X moves to VCM + I·R_G, and OUT follows once DRIVE is
+high. READY rises on its fixed count, by which OUT has settled at the sign-off corners. A hold of 8
+cycles is the design point: the wake bench with 20 µA settles from the request to OUT within 1% of
+its final value in 1.35 to 1.62 µs over the corners, and at most 1.49 µs over 10 fixed-seed mismatch
+samples at each of tt, ss_cold and ss_hot (``signoff run signoff/wake.toml`` and ``make
+wake-samples``). At 7, 8.5, 10 and 11 µA, where X settles inside the upper handover, it takes at
+most 1.74 µs (7 µA at ff_hot). These figures are for the sign-off corners. With slow transistors at
+1.98 V and 85 °C, a wake at 7 µA fails to settle within 2 µs of the request, and READY rises before
+OUT is within 1% of its final value. While HOLD is high, the mid-rail filter charges from the
+ladder's own tap, so MID is within 0.13 mV of its final value 0.5 µs after HOLD falls in every
+sample.
 
 .. list-table:: Sequencer timing, in cycles of CLK after the edge that samples EN_REQ high
    :header-rows: 1
@@ -619,6 +623,10 @@ Known limits
   (psrr) are missed, as described under Performance and Supply rejection. Over 10 samples the supply
   rejection also misses 30 dB in some samples at ss_hot.
 - The noise stretch row is missed, as described under Noise.
+- With slow transistors at 1.98 V and 85 °C, which no sign-off corner covers, a wake at 7 µA fails
+  to settle within 2 µs of the request, and READY rises before OUT is within 1% of its final value.
+  X settles just under VHIGH there, where the rail device fades in. No bench runs at that corner, at
+  7 µA or at 20 µA.
 - The hold count must be 4 or more, because the mid-rail filter charges only while HOLD is high.
 - VCM moves 65 to 88 mV past mid-rail during the wake at ss_hot, ff_hot and ff_cold, and up to 92 mV
   at the crossings of the ranges, while HOLD is high (``make crossings-wake``). OUT stays within 50

@@ -10,7 +10,7 @@ and the change of the follower that V1 asked for was read once more for faults (
 model and the sequencer were read for faults once they ran (M1 to M3, L1 and L2). The drawn and
 extracted channel was then reviewed (P1 to P8), and its repairs and the planned modes read once more
 (Q1 to Q5). The repaired channel was reviewed for its wake under mismatch (T1 to T5), and the fixes
-for it read once more (U1 to U5).
+for it read once more (U1 to U5). The datasheet was then read against its runs (D1).
 
 Findings on the plan
 --------------------
@@ -492,3 +492,21 @@ signoff/wake.toml``. U1 belongs to the drawing of the other blocks and waits for
        settle at tt and ss_hot).
      - each configuration's wall and CPU time, printed by ``make signoff``.
 
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The opening claimed 1.51 us (1.62 at ff_hot); at ss, 1.98 V, 85 C a 7 uA wake misses 2 us
+       and READY rises early.
+     - minor
+     - Claims narrowed to the sign-off corners; a known limit.
+     - none; pending.

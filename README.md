@@ -98,6 +98,8 @@ figure not met, each with its reason and the attempts made:
 - The mid-rail driver's start-up overshoot is held to 50 mV over the samples at tt (14 mV), but reads
   65 to 88 mV at ss_hot, ff_hot and ff_cold, where no row binds it. Its output resistance at 10 MHz
   exceeds the plan's 1 kΩ at some corners in a scratch run, with no bench yet.
+- With slow transistors at 1.98 V and 85 °C, which no sign-off corner covers, a wake at 7 µA misses
+  2 µs and READY rises before OUT is within 1% of its final value. No bench runs at that corner.
 - The mid-rail driver, the bias block, the ladder and the channel's own devices are not drawn yet.
 
 The core's own configuration, `signoff run signoff/vcii.toml`, ends SIGNOFF PASS: zero DRC errors in
@@ -117,8 +119,8 @@ the extracted core within the limit at every corner. doc/datasheet.rst is the ch
 | DRIVE | logic input | 1 lets the follower drive OUT, 0 leaves OUT to the load |
 | VDD, VSS | supply | 1.62 to 1.98 V, -20 to 85 °C |
 
-The sequencer `rtl/wake_seq.sv` drives EN, HOLD and DRIVE from a request and raises READY once OUT
-has settled:
+The sequencer `rtl/wake_seq.sv` drives EN, HOLD and DRIVE from a request and raises READY after a
+fixed count of cycles, by which OUT has settled at the sign-off corners:
 
 | Signal | Behaviour, in cycles of CLK after the edge that samples EN_REQ high |
 |---|---|
