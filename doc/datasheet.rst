@@ -64,8 +64,8 @@ precharge current flows in the string. A half-size dummy takes back the switch's
 falls. EN low opens the ladder, pulls every bias line to its rail, and clamps IN and VCM to VSS.
 
 The wake-up sequencer ``wake_seq`` (SystemVerilog, 13 flip-flops) turns a request into the channel's
-EN, HOLD and DRIVE and raises READY after a fixed count of cycles, by which OUT has settled at the
-sign-off corners.
+EN, HOLD and DRIVE and raises READY on a count of cycles set by HOLD_CYCLES, by which OUT has settled
+at the sign-off corners.
 
 Pins
 ====
@@ -169,14 +169,14 @@ Wake
 The sequencer raises EN on the clock edge that samples EN_REQ high. The bias lines, the ladder and
 the mid-rail driver start together, and HOLD ties X to VCM while they settle, so OUT stays at
 mid-rail. HOLD falls HOLD_CYCLES cycles later, X moves to VCM + I·R_G, and OUT follows once DRIVE is
-high. READY rises on its fixed count, by which OUT has settled at the sign-off corners. A hold of 8
-cycles is the design point: the wake bench with 20 µA settles from the request to OUT within 1% of
-its final value in 1.35 to 1.62 µs over the corners, and at most 1.49 µs over 10 fixed-seed mismatch
-samples at each of tt, ss_cold and ss_hot (``signoff run signoff/wake.toml`` and ``make
-wake-samples``). At 7, 8.5, 10 and 11 µA, where X settles inside the upper handover, it takes at
-most 1.74 µs (7 µA at ff_hot). These figures are for the sign-off corners. With slow transistors at
-1.98 V and 85 °C, a wake at 7 µA fails to settle within 2 µs of the request, and READY rises before
-OUT is within 1% of its final value. While HOLD is high, the mid-rail filter charges from the
+high. READY rises on its count of cycles (table below), by which OUT has settled at the sign-off
+corners. A hold of 8 cycles is the design point: the wake bench with 20 µA settles from the request
+to OUT within 1% of its final value in 1.35 to 1.62 µs over the corners, and at most 1.49 µs over 10
+fixed-seed mismatch samples at each of tt, ss_cold and ss_hot (``signoff run signoff/wake.toml`` and
+``make wake-samples``). At 7, 8.5, 10 and 11 µA, where X settles inside the upper handover, it takes
+at most 1.74 µs (7 µA at ff_hot). These figures are for the sign-off corners. With slow transistors
+at 1.98 V and 85 °C, a wake at 7 µA fails to settle within 2 µs of the request, and READY rises
+before OUT is within 1% of its final value. While HOLD is high, the mid-rail filter charges from the
 ladder's own tap, so MID is within 0.13 mV of its final value 0.5 µs after HOLD falls in every
 sample.
 

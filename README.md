@@ -119,8 +119,8 @@ the extracted core within the limit at every corner. doc/datasheet.rst is the ch
 | DRIVE | logic input | 1 lets the follower drive OUT, 0 leaves OUT to the load |
 | VDD, VSS | supply | 1.62 to 1.98 V, -20 to 85 °C |
 
-The sequencer `rtl/wake_seq.sv` drives EN, HOLD and DRIVE from a request and raises READY after a
-fixed count of cycles, by which OUT has settled at the sign-off corners:
+The sequencer `rtl/wake_seq.sv` drives EN, HOLD and DRIVE from a request and raises READY on a count
+of cycles set by HOLD_CYCLES, by which OUT has settled at the sign-off corners:
 
 | Signal | Behaviour, in cycles of CLK after the edge that samples EN_REQ high |
 |---|---|
